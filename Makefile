@@ -1,0 +1,50 @@
+CORNER ?= tt
+CONFIG := signoff/ourazb.toml
+BUILD  := build
+VENV   := .venv
+PYTHON := $(VENV)/bin/python
+
+corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
+conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: sim test pytest sar-bench signoff venv mc layout pex trim model datasheet clean
+
+sim: venv
+	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
+
+test: venv pytest sar-bench signoff
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+# LOGIC BENCH
+$(BUILD)/sar/trim_sar_tb.vvp: rtl/trim_sar.sv tb/trim_sar_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
+	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
+
+signoff: venv
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+# LATER WORK
+mc layout pex trim model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD)
