@@ -18,7 +18,9 @@ TYPICAL = """.lib {models}/cornerMOShv.lib mos_tt
 .param vlogic=1.2
 """
 
-OPTIONS = ".option reltol=1e-5 abstol=1e-16 vntol=1e-8 chgtol=1e-20 method=gear"
+# The starting set for input current, and the set the whole-buffer benches run at
+STARTING = "reltol=1e-5 abstol=1e-16 vntol=1e-8 chgtol=1e-20 method=gear"
+BENCH = "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 method=gear cshunt=1e-17"
 
 
 class SimulationError(RuntimeError):
@@ -32,8 +34,8 @@ def pdk_root():
     return root
 
 
-def typical_header():
-    return TYPICAL.format(models=MODELS.format(root=pdk_root())) + OPTIONS + "\n"
+def typical_header(options=STARTING):
+    return TYPICAL.format(models=MODELS.format(root=pdk_root())) + f".option {options}\n"
 
 
 def write_spiceinit(folder):

@@ -81,32 +81,37 @@ def test_worst_of_nothing_fails():
 
 # NGSPICE KNOWN ANSWERS
 
-def network_current(tmp_path, inject, clocked):
+def network_current(tmp_path, inject, clocked, options=spice.STARTING):
     body = (CASES / "capacitor_network.sp").read_text()
     title, rest = body.split("\n", 1)
     rest = rest.replace(".param inject=0 clocked=1", f".param inject={inject} clocked={clocked}")
     folder = tmp_path / f"run_{inject}_{clocked}"
-    spice.run(f"{title}\n{spice.typical_header()}{rest}", folder)
+    spice.run(f"{title}\n{spice.typical_header(options)}{rest}", folder)
     time, q = charge.load_trace(folder / "meter.txt")
     q = q[:, 0] * 1e-12  # 1 pF meter, 1 V per pC
     return charge.current_pa(time, q, 10e-6 + 2 * PERIOD + 20e-6, PERIOD, 6)
 
 
+@pytest.fixture(scope="module", params=[spice.STARTING, spice.BENCH], ids=["starting", "bench"])
+def options(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def stopped(tmp_path_factory):
-    return network_current(tmp_path_factory.mktemp("stopped"), 0, 0)
+def stopped(tmp_path_factory, options):
+    return network_current(tmp_path_factory.mktemp("stopped"), 0, 0, options)
 
 
-def test_clocked_capacitors_draw_nothing(tmp_path, stopped):
-    clocked = network_current(tmp_path, 0, 1)
+def test_clocked_capacitors_draw_nothing(tmp_path, stopped, options):
+    clocked = network_current(tmp_path, 0, 1, options)
     assert charge.clock_related_pa(clocked, stopped) == pytest.approx(0.0, abs=0.002)
 
 
-def test_injected_current_is_recovered(tmp_path, stopped):
-    clocked = network_current(tmp_path, "10f", 1)
+def test_injected_current_is_recovered(tmp_path, stopped, options):
+    clocked = network_current(tmp_path, "10f", 1, options)
     assert charge.clock_related_pa(clocked, stopped) == pytest.approx(0.01, abs=0.002)
 
 
-def test_doubled_injection_reads_double(tmp_path, stopped):
-    clocked = network_current(tmp_path, "20f", 1)
+def test_doubled_injection_reads_double(tmp_path, stopped, options):
+    clocked = network_current(tmp_path, "20f", 1, options)
     assert charge.clock_related_pa(clocked, stopped) == pytest.approx(0.02, abs=0.002)

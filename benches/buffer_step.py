@@ -1,0 +1,51 @@
+"""Full-scale input step inside ph1: time until the per-period output error is back within 50 uV."""
+
+import os
+import sys
+
+import numpy as np
+
+from ourazb import bench, charge
+
+LOW, HIGH = 0.2, 1.5
+SETTLE = 12
+AFTER = 30
+BAND = 50e-6
+OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"  # microvolt errors, no charge budget
+
+
+def main():
+    inputs = bench.Inputs.from_environment()
+    schedule = bench.Schedule()
+    schedule.add("code", 0, 16)
+    schedule.add("hold", 0, 0)
+    schedule.add("vin", 0, LOW)
+    schedule.add("vin", SETTLE, HIGH)   # a quarter period in: inside ph1
+    schedule.periods = SETTLE + AFTER
+    saved = ["in", "out"]
+    inputs.simulate("step", "ourazb full-scale step inside ph1", bench.buffer_deck(schedule, inputs.vlogic, saved, OPTIONS))
+    time, nodes = bench.traces(inputs.folder, saved)
+
+    error = nodes["out"] - nodes["in"]
+    starts = (np.arange(SETTLE, SETTLE + AFTER) + 0.25) * bench.PERIOD
+    means = []
+    for start in starts:
+        window = (time >= start) & (time < start + bench.PERIOD)
+        means.append(np.trapezoid(error[window], time[window]) / (time[window][-1] - time[window][0]))
+    means = np.array(means)
+    final = means[-1]
+    outside = np.nonzero(np.abs(means - final) > BAND)[0]
+    recovered = (outside[-1] + 1) * bench.PERIOD if len(outside) else 0.0
+    if len(outside) and outside[-1] >= len(means) - 2:
+        raise bench.BenchError("the error is still moving at the end of the run")
+    print(f"error_before_mv = {1e3 * np.interp(starts[0] - 1e-6, time, error):.4f}")
+    print(f"error_after_mv = {1e3 * final:.4f}")
+    print(f"recovery_us = {recovered * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
+        print(f"buffer_step: {error}", file=sys.stderr)
+        sys.exit(1)

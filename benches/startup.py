@@ -1,0 +1,104 @@
+"""Whole buffer powering up with the clock running from t = 0: bias settling and the largest terminal-pair
+voltage of the boosted switches, their drivers and the DAC."""
+
+import os
+import sys
+
+import numpy as np
+
+from ourazb import bench, charge, terminals
+
+RAMPS = (1e-6, 1e-3)
+AFTER_RAMP = 10          # periods simulated after the ramp ends
+BOOSTED = ("switch_core", "sample_hold")
+SETTLE_BAND = 0.02
+OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"  # volts and microseconds, no charge budget
+
+
+def pairs(inputs):
+    netlist = inputs.netlist.read_text()
+    found = []
+    for cell, instance in (("switch_core", "xdut.xcore"), ("sample_hold", "xdut.xsample")):
+        ports = terminals.subcircuits(netlist)[cell][0]
+        top = {port: node for port, node in zip(ports, instance_nodes(instance))}
+        found += terminals.device_pairs(netlist, cell, instance, top)
+    return sorted(set(found))
+
+
+def instance_nodes(instance):
+    """The ourazb nets on the ports of one of its instances, read from the top level."""
+    name = instance.split(".")[-1]
+    text = (bench.ROOT / "cells/ourazb.spice").read_text().replace("\n+", " ")
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == name:
+            return [node if node in ("0",) else ("0" if node == "vss" else f"xdut.{node}") for node in words[1:-1]]
+    raise bench.BenchError(f"no instance {name} in the top level")
+
+
+def run(inputs, ramp, vin, node_pairs, index):
+    stop = ramp + AFTER_RAMP * bench.PERIOD + 300e-6
+    def across(a, b):
+        return f"v({b})" if a == "0" else f"v({a})" if b == "0" else f"v({a},{b})"
+
+    measures = "\n".join(f"meas tran high{n} max {across(a, b)}\nmeas tran low{n} min {across(a, b)}"
+                         for n, (a, b) in enumerate(node_pairs))
+    body = f""".option {OPTIONS}
+vsupply vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})
+vlogicsupply vlogic 0 pwl(0 0 {ramp:.6g} {{vlogic}})
+vsource source 0 {vin}
+rsource source in 1k
+vclock clocksource 0 pulse(0 {{vlogic}} 0 5n 5n {bench.PERIOD / 2 - 5e-9:.6g} {bench.PERIOD:.6g})
+rclock clocksource clk 1k
+rtrim4 vlogic trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rhold 0 hold 1k
+rstrobe 0 strobe 1k
+rswap 0 swap 1k
+cdecision decision 0 50f
+cload out 0 20p
+xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap decision ourazb
+.control
+save v(xdut.vref) v(xdut.ready) {" ".join(sorted({f"v({node})" for pair in node_pairs for node in pair if node != "0"}))}
+tran 20n {stop:.6g} uic
+{measures}
+wrdata bias{index}.txt v(xdut.vref) v(xdut.ready)
+.endc
+"""
+    log = inputs.simulate(f"startup{index}", f"ourazb power-up, {ramp:g} s ramp", body)
+    found = bench.spice.values(log)
+    highest = max(max(found[f"high{n}"], -found[f"low{n}"]) for n in range(len(node_pairs)))
+    time, data = charge.load_trace(inputs.folder / f"bias{index}.txt", columns=4)
+    vref = data[:, 0]
+    final = vref[-1]
+    outside = np.nonzero(np.abs(vref - final) > SETTLE_BAND * abs(final))[0]
+    settle = max(time[outside[-1]] - ramp, 0.0) if len(outside) else 0.0
+    ready = time[np.argmax(data[:, 2] > 0.5 * data[-1, 2])] if data[-1, 2] > 1.0 else float("nan")
+    return settle, highest, ready
+
+
+def main():
+    inputs = bench.Inputs.from_environment()
+    vin = float(os.environ.get("SIGNOFF_VIN", "1.5"))
+    node_pairs = pairs(inputs)
+    settles, highs = [], []
+    for index, ramp in enumerate(RAMPS):
+        settle, highest, ready = run(inputs, ramp, vin, node_pairs, index)
+        print(f"settle_ramp{index}_us = {settle * 1e6:.3f}")
+        print(f"ready_ramp{index}_us = {ready * 1e6:.3f}")
+        print(f"terminal_ramp{index}_v = {highest:.4f}")
+        settles.append(settle)
+        highs.append(highest)
+    print(f"settle_us = {max(settles) * 1e6:.3f}")
+    print(f"max_terminal_v = {max(highs):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError, KeyError) as error:
+        print(f"startup: {error!r}", file=sys.stderr)
+        sys.exit(1)

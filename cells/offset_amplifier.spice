@@ -1,0 +1,41 @@
+.subckt offset_amplifier vdd vss a b outp outn ph1 ph3 nbias pbias
+* The integrator's own ph1 switches connect outp and outn, so ph1 and nbias are left unconnected here.
+
+* INPUT PAIR
+xmtail tail pbias vdd vdd sg13_hv_pmos w=64u l=2u ng=8 ; 16 pbias units, 16 uA
+xmina drna a tail vdd sg13_hv_pmos w=60u l=0.5u ng=6 ; gm 0.15 mS at 8 uA, short for a 0.1 pF gate, bulk at vdd for 0.2 V in
+xminb drnb b tail vdd sg13_hv_pmos w=60u l=0.5u ng=6 ; matched to xmina
+xmlda drna drna vss vss sg13_hv_nmos w=8u l=2u ; load diode, VGS 0.8 V keeps the pair saturated at 0.2 V in
+xmldb drnb drnb vss vss sg13_hv_nmos w=8u l=2u ; matched to xmlda
+
+* FOLD TO PMOS
+xmcpa folda drna vss vss sg13_hv_nmos w=8u l=2u ; 1:1 copy of the a side
+xmcpb foldb drnb vss vss sg13_hv_nmos w=8u l=2u ; 1:1 copy of the b side
+xmpda folda folda vdd vdd sg13_hv_pmos w=2u l=4u ; high-VSG diode, low gm for the scaled copy
+xmpdb foldb foldb vdd vdd sg13_hv_pmos w=2u l=4u ; matched to xmpda
+
+* SCALED OUTPUTS
+xmoutn outn folda vdd vdd sg13_hv_pmos w=0.5u l=40u ; 1:40 copy, 0.2 uA, carries the a side
+xmoutp outp foldb vdd vdd sg13_hv_pmos w=0.5u l=40u ; 1:40 copy, 0.2 uA, carries the b side
+
+* OUTPUT OFFSET STORAGE
+xmstn outn gaten vss vss sg13_hv_nmos w=0.5u l=20u ; stored sink, VGS near 1.05 V at 0.2 uA
+xmstp outp gatep vss vss sg13_hv_nmos w=0.5u l=20u ; stored sink, VGS near 1.05 V at 0.2 uA
+xswn outn ph3 gaten vss sg13_hv_nmos w=0.5u l=0.5u ; storage switch, minimum charge
+xswp outp ph3 gatep vss sg13_hv_nmos w=0.5u l=0.5u ; storage switch, minimum charge
+xcsn gaten vss cap_cmim w=58u l=58u ; 5 pF, 5 us with the sink's 1 uS
+xcsp gatep vss cap_cmim w=58u l=58u ; 5 pF, 5 us with the sink's 1 uS
+
+* WIRE LOADS
+xw1 tail vss cparasitic c=10f
+xw2 drna vss cparasitic c=5f
+xw3 drnb vss cparasitic c=5f
+xw4 folda vss cparasitic c=5f
+xw5 foldb vss cparasitic c=5f
+xw6 outp vss cparasitic c=5f
+xw7 outn vss cparasitic c=5f
+xw8 gatep vss cparasitic c=3f
+xw9 gaten vss cparasitic c=3f
+xw10 a vss cparasitic c=3f
+xw11 b vss cparasitic c=3f
+.ends offset_amplifier

@@ -1,0 +1,159 @@
+"""Whole-buffer transients for the command benches: signoff's inputs, stimulus schedules, decks."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import charge, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 62.5e-6
+EDGE = 5e-9
+SOURCE_LOW, SOURCE_HIGH = 1e3, 10e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Inputs:
+    """What signoff hands a command bench."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    vlogic: float
+    corner: str
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VLOGIC")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"run this bench through signoff: {', '.join(missing)} not set")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]), os.environ.get("SIGNOFF_CORNER", ""))
+
+    def deck(self, title, body):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n.include {ROOT}/cells/ourazb.spice\n"
+                f"{body}\n.end\n")
+
+    def simulate(self, name, title, body, seconds=3000):
+        return spice.run(self.deck(title, body), self.folder, name, seconds)
+
+
+@dataclass
+class Schedule:
+    """Bench stimuli of one transient, period by period. Times are whole periods from t = 0, and the
+    clock rises at the start of each period. Levels hold from their start to the next change."""
+
+    periods: int = 0
+    code: list = field(default_factory=list)      # (period, code)
+    hold: list = field(default_factory=list)      # (period, 0 or 1)
+    vin: list = field(default_factory=list)       # (period, volts)
+    source: list = field(default_factory=list)    # (period, 0 for 1 kOhm, 1 for 10 MOhm)
+    strobe: list = field(default_factory=list)    # (period, 0 or 1)
+    swap: list = field(default_factory=list)      # (period, 0 or 1)
+    stopped_from: int = None                      # the clock stays low from this period on
+
+    def add(self, name, period, value):
+        getattr(self, name).append((period, value))
+
+    def _steps(self, changes, at, level):
+        """PWL points of a stepped level: each change at (period + at) with EDGE ramps. A level not set at
+        period 0 starts at 0."""
+        changes = sorted(changes)
+        if not changes or changes[0][0] > 0:
+            changes.insert(0, (-at, 0))
+        points = []
+        for period, value in changes:
+            time = (period + at) * PERIOD
+            if points:
+                points.append((time, points[-1][1]))
+                time += EDGE
+            points.append((time, level(value)))
+        return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+    def clock(self, vlogic):
+        points = [(0.0, 0.0)]
+        last = self.periods if self.stopped_from is None else self.stopped_from
+        for period in range(last):
+            start = period * PERIOD
+            points += [(start + 2e-9, 0.0), (start + 2e-9 + EDGE, vlogic), (start + PERIOD / 2, vlogic),
+                       (start + PERIOD / 2 + EDGE, 0.0)]
+        return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+    def sources(self, vlogic):
+        """Deck lines for the clock, trim code, hold, input level and source impedance."""
+        lines = [f"vclock clocksource 0 pwl({self.clock(vlogic)})", "rclock clocksource clk 1k"]
+        # Codes change a quarter period in, inside ph1, while the dummy drivers sit in reset.
+        for bit in range(5):
+            lines.append(f"vtrim{bit} trimsource{bit} 0 pwl({self._steps(self.code, 0.25, lambda c: vlogic * ((c >> bit) & 1))})")
+            lines.append(f"rtrim{bit} trimsource{bit} trim{bit} 1k")
+        for name in ("hold", "strobe", "swap"):
+            lines.append(f"v{name} {name}source 0 pwl({self._steps(getattr(self, name), 0.25, lambda level: vlogic * level)})")
+            lines.append(f"r{name} {name}source {name} 1k")
+        lines.append(f"vsource source 0 pwl({self._steps(self.vin, 0.25, float)})")
+        # 1 kOhm in parallel while select is 1
+        lines.append(f"vselect select 0 pwl({self._steps(self.source, 0.25, lambda high: 1.0 - high)})")
+        lines.append(f"rsource_high source in {SOURCE_HIGH:g}")
+        # A conductance scaled by select, not an ngspice switch: the switch element stalled the time step.
+        lines.append(f"bsource_low source in i=v(select)*v(source,in)/{SOURCE_LOW * SOURCE_HIGH / (SOURCE_HIGH - SOURCE_LOW):.6g}")
+        return lines
+
+
+BUFFER = """
+* SUPPLIES
+* Every run starts from a 1 us supply ramp, so the bias, the start-up gating and the loop start as in use.
+vsupply vdd 0 pwl(0 0 1u {{vdd}})
+vlogicsupply vlogic 0 pwl(0 0 1u {{vlogic}})
+
+* STIMULI
+{sources}
+cdecision decision 0 50f
+cload out 0 20p
+
+xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap decision ourazb
+
+* CHARGE METER
+* The meter integrates the source's current with the simulator's own integration, so the charges of every
+* clocked capacitance cancel exactly over a whole period and only net charge remains (1 V per pC).
+fmeter qm 0 vsource 1
+cmeter qm 0 1p
+rmeter qm 0 1e15
+.ic v(qm)=0
+"""
+
+
+def buffer_deck(schedule, vlogic, saved, options=None, tstep=0.5e-6):
+    body = BUFFER.format(sources="\n".join(schedule.sources(vlogic)))
+    if options:
+        body = f".option {options}\n" + body
+    names = " ".join(f"v({node})" for node in saved)
+    control = f"""
+.control
+save {names}
+tran {tstep:.3g} {schedule.periods * PERIOD:.9g} uic
+wrdata traces.txt {names}
+.endc
+"""
+    return body + control
+
+
+def traces(folder, saved):
+    columns = charge.load_trace(Path(folder) / "traces.txt", columns=2 * len(saved))
+    time, data = columns
+    return time, {name: data[:, 2 * index] for index, name in enumerate(saved)}
+
+
+def window_charges(time, meter_volts, first, count):
+    """Net charge of each period from `first`, windows from mid ph1 to mid ph1."""
+    return charge.charge_per_period(time, meter_volts * 1e-12, (first + 0.25) * PERIOD, PERIOD, count)
+
+
+def current_pa(time, meter_volts, first, count):
+    return float(np.mean(window_charges(time, meter_volts, first, count)) / PERIOD * 1e12)

@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from ourazb import sensor
+
+HOLD = 2.5e-12
+
+
+def linear(zero, step=0.2):
+    return lambda code: step * (code - zero)
+
+
+@pytest.mark.parametrize("zero, expected", [(3.3, {3, 4}), (27.8, {27, 28}), (10.5, {10, 11}), (16.2, {16, 17})])
+def test_search_lands_next_to_zero(zero, expected):
+    assert sensor.search(linear(zero), sensor.Sensor(HOLD)) in expected
+
+
+def test_search_clips_at_the_span_ends():
+    assert sensor.search(linear(-3.0), sensor.Sensor(HOLD)) == 0
+    assert sensor.search(linear(40.0), sensor.Sensor(HOLD)) == 31
+
+
+def test_reversed_slope_runs_away():
+    assert sensor.search(linear(10.5, step=-0.2), sensor.Sensor(HOLD)) in (0, 31)
+
+
+def test_offset_beyond_every_drift_keeps_every_bit():
+    assert sensor.search(linear(3.3), sensor.Sensor(HOLD, offset_v=0.2)) == 31
+
+
+def test_drift_sign_and_size():
+    # 0.1 pA over 503 periods on 2.5 pF is 1.26 mV, OUT falling
+    assert sensor.Sensor(HOLD).drift_v(0.1) == pytest.approx(-1.2575e-3, rel=1e-3)
+    assert sensor.Sensor(HOLD).drift_v(-0.2) == pytest.approx(2.515e-3, rel=1e-3)
+
+
+def test_decisions_swap():
+    probe = sensor.Sensor(HOLD)
+    assert (probe.decide(0.5, False), probe.decide(0.5, True)) == (False, True)
+    assert (probe.decide(-0.5, False), probe.decide(-0.5, True)) == (True, False)
+
+
+def test_resolution_grows_with_offset():
+    clean = sensor.resolution_pa(sensor.Sensor(HOLD, noise_v=0.12e-3), trials=50)
+    offset = sensor.resolution_pa(sensor.Sensor(HOLD, offset_v=1.0e-3, noise_v=0.12e-3), trials=50)
+    assert clean < 0.1 < offset
+    # offset plus about four sigma of noise, over 12.6 mV per pA
+    assert offset == pytest.approx((1.0e-3 + 0.45e-3) / 12.575e-3, abs=0.02)
+
+
+def test_line_through_in_either_order():
+    forward = sensor.line_through([0, 16, 31], [-3.0, 0.2, 3.3])
+    backward = sensor.line_through([31, 0, 16], [3.3, -3.0, 0.2])
+    assert forward(8) == pytest.approx(-1.4) and backward(8) == pytest.approx(-1.4)

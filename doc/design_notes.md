@@ -1,0 +1,84 @@
+# Design notes
+
+Failures met while designing the first cut, each with its cause and fix. Figures are from schematic runs
+at the typical corner unless a corner is named. Block-bench figures come from the development decks in
+benches/blocks/, and whole-buffer figures from the signoff benches.
+
+## Bias reference
+
+- Bias current came out at 0.8 uA and vref at 0.42 V. The rppd squares were miscounted. The core resistor
+  became 0.5u/40u and the vref resistor 0.5u/553u.
+- With a 1 ms supply ramp, `ready` rises about 175 us before the ramp ends at tt (351 us at ff_hot). A
+  supply level plus a delay cannot tell a rising supply from one that sits at 3.0 V. Not fixed; the
+  start-up gating then adds four periods, and the startup bench's terminal-voltage figure shows whether
+  this matters.
+
+## Main amplifier
+
+- GBW was 1.26 MHz with gm1 of 0.12 mS at 8 uA per side. The tail went to 24 uA.
+- gm2 was 0.77 mS, putting p2 near 4 MHz. The driver was widened to 80u/1u.
+- The 1/f noise was 140 nV/rtHz at 1 kHz, set by a 9u/2u NMOS mirror. A 64u/16u mirror and a 400u/4u
+  pair brought it to 28.7 nV/rtHz in total, and the phase margin fell from 81 to 62 deg. The 15 nV/rtHz
+  1/f share is still not met (about 22 nV/rtHz).
+- The nulling range was only +-10 mV (k = 1/58). A 2u/8u nulling pair on a 4 uA tail gives k = 1/35.6.
+- At ff_hot with 0.2 V in, the amplifier had no loop gain: with bulk tied to source the input pair had
+  0.02 V of VSD. Both PMOS input pairs (main and offset amplifier) now have their bulk at vdd.
+
+## Integrator
+
+- `ac_integrator` found a false 45 Hz crossover and a wrong operating point, because nothing gave the
+  Cint node a DC path. A second choke closes the DC loop and the last crossing is taken.
+
+## Switch core
+
+- The first sweep took 3 M time points, because `tran 0.1n` caps the step at 0.1 ns. The step limit now
+  comes from the period.
+- `meas integ` of the source current gave +11 pA for a network of capacitors alone with gear, and -0.06 pA
+  with trap. A charge meter (the source current copied into 1 pF) replaced it. It integrates with the
+  simulator's own formula, so every clocked capacitance cancels over a whole period.
+- The operating point fails at abstol 1e-14 and tighter, and ngspice silently falls back to a transient
+  operating point that leaves the A-B node pair off its equilibrium (19 pA of false leakage at ff_hot).
+  Whole-buffer runs now start from a supply ramp with `uic`.
+- An idle DAC plate was kicked to -0.2 V by the 1.65 V dummy gate edge through 37 fF. The bit-4 and bit-3
+  plate drivers were enlarged.
+
+## Clock generator and retiming
+
+- A five-flop start-up counter cost 120 MOS and most of the simulation time. A charge staircase counts
+  the periods instead: a 90 fF pump emptied while clk is high is shared onto a 300 fF count node while
+  clk is low, and a Schmitt trigger releases the phases on the fifth falling edge at every corner.
+- With its well at vdd, the pump's share switch stopped near 1.3 V from body effect. Its well now sits on
+  the count node.
+- Enable rising could leave a sliver of ph1 before the gated clock fell. The ph1 gate takes enable
+  through a 100 kOhm, 50 fF RC.
+- The retime tick came at 8.7 us into ph2. The ramp mirror ratio went from 0.25 to 0.15.
+- A retimed strobe glitched to 3 V for 1 ns at ss_cold from clock feedthrough onto small storage nodes.
+  MIM caps there caused "timestep too small"; MOS gate caps fixed both.
+- The dynamic retime hold output came up at 0.9 V and drew 30 uA until the first tick. 20 fF on each
+  flop output and 40 fF more on hold fixed it.
+
+## Sample-and-hold
+
+- r was 0.56 at ss_cold. SW2 went from 12 to 6 um and the park capacitor grew.
+- The pedestal was -3.85 mV because SW1b and SW2b shared one gate, so SW1b's channel charge reached CH
+  through the closing SW2b. Separate gates with ordered edges brought it to -0.1 to -0.4 mV, and a
+  retuned dummy to -0.03 to -0.07 mV.
+- A lifted path-a gate during the start-up gating could pass 3.6 V if OUT starts high. A latch set by the
+  first ph2 and never reset clamps the path-a and dummy plates until then.
+- SW3 as a transmission gate conducted through its PMOS on large falling steps and slowed a 1.3 V step
+  from 20 ns to 110 ns. SW3 is now an NMOS gated by the dummy plate.
+
+## Comparator
+
+- With a switched 0.5 mA tail, the kickback (256 mV) set the decision, because the IN side sits behind
+  1 kOhm and the OUT side is stiff. A current-limited tail and equal RC filters on both inputs fixed it.
+  The filters put 4 to 5 pF on IN, and a strobe kicks IN by about 1 mV through 1 kOhm and by hundreds of
+  millivolts through 10 MOhm. Not fixed in the first cut.
+
+## Whole buffer
+
+- The first whole-buffer run took about 400 CPU seconds per clock period: 700 MOS at about 10 us per
+  PSP evaluation, and a 10 ns step cap from `.tran 10n`. The logic was cut to 396 MOS and the benches
+  take their step cap from the period.
+- A whole-buffer operating point does not converge with the boosted gates floating. Every whole-buffer
+  bench starts from a 1 us supply ramp with `uic`.
