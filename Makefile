@@ -8,10 +8,14 @@ corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest sar-bench signoff venv mc layout pex trim model datasheet clean
+.PHONY: sim step test pytest sar-bench signoff venv mc layout pex trim model datasheet clean
 
 sim: venv
 	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
+
+# The step recovery is reported and has no row, so signoff run leaves it out.
+step: venv
+	signoff sim $(CONFIG) buffer_step --corner ss_cold --out $(BUILD)/signoff/step
 
 test: venv pytest sar-bench signoff
 
@@ -34,10 +38,14 @@ sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
 	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
 
 signoff: venv
-	@for config in signoff/*.toml; do \
+	@mkdir -p $(BUILD)
+	@$(MAKE) -s step > $(BUILD)/step.log 2>&1 & step=$$!; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || { wait $$step; exit 1; }; \
+	done; \
+	wait $$step || { cat $(BUILD)/step.log; exit 1; }; \
+	echo "STEP RECOVERY AT SS_COLD (reported, no row)"; cat $(BUILD)/step.log
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 

@@ -2,11 +2,10 @@
 one in ph1 and one in ph2, so both switch states load OUT as they do in use. The lower of the two counts."""
 
 import os
-import sys
 
 import numpy as np
 
-from ourazb import bench, charge, response
+from ourazb import bench, response
 
 SETTLE = 9
 STEP = 10e-3
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"ac_buffer: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "ac_buffer")

@@ -1,11 +1,9 @@
 """Full-scale input step inside ph1: time until the per-period output error is back within 50 uV."""
 
-import os
-import sys
 
 import numpy as np
 
-from ourazb import bench, charge
+from ourazb import bench
 
 LOW, HIGH = 0.2, 1.5
 SETTLE = 12
@@ -44,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"buffer_step: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "buffer_step")

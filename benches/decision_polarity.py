@@ -1,11 +1,10 @@
 """DECISION on transistors against the trim logic's rule: with INP held, IN is moved above and then below
 OUT, and each is strobed at both SWAP levels."""
 
-import sys
 
 import numpy as np
 
-from ourazb import bench, charge, sensor
+from ourazb import bench, sensor
 
 VIN = 0.85
 STEP = 2e-3
@@ -51,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"decision_polarity: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "decision_polarity")

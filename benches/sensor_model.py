@@ -2,9 +2,8 @@
 
 import math
 import os
-import sys
 
-from ourazb import bench, charge, hold, sensor
+from ourazb import bench, hold, sensor
 
 BOLTZMANN = 1.380649e-23
 NODE_A_F = 0.25e-12   # node A in hold (offset amplifier gate, S1, S3 and dummy 1 junctions), design estimate
@@ -30,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"sensor_model: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "sensor_model")

@@ -2,7 +2,6 @@
 voltage of the boosted switches, their drivers and the DAC."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -26,23 +25,21 @@ def pairs(inputs):
 
 
 def instance_nodes(instance):
-    """The ourazb nets on the ports of one of its instances, read from the top level."""
+    """The bench nets on the ports of one of the top level's instances. The bench names the top's own
+    ports as the top does, with vss on 0."""
     name = instance.split(".")[-1]
     text = (bench.ROOT / "cells/ourazb.spice").read_text().replace("\n+", " ")
+    ports = terminals.subcircuits(text)["ourazb"][0]
     for line in text.split("\n"):
         words = line.split()
         if words and words[0].lower() == name:
-            return [node if node in ("0",) else ("0" if node == "vss" else f"xdut.{node}") for node in words[1:-1]]
+            return ["0" if node == "vss" else node if node in ports else f"xdut.{node}" for node in words[1:-1]]
     raise bench.BenchError(f"no instance {name} in the top level")
 
 
 def run(inputs, ramp, vin, node_pairs, index):
     stop = ramp + AFTER_RAMP * bench.PERIOD + 300e-6
-    def across(a, b):
-        return f"v({b})" if a == "0" else f"v({a})" if b == "0" else f"v({a},{b})"
-
-    measures = "\n".join(f"meas tran high{n} max {across(a, b)}\nmeas tran low{n} min {across(a, b)}"
-                         for n, (a, b) in enumerate(node_pairs))
+    nodes = sorted({node for pair in node_pairs for node in pair if node != "0"})
     body = f""".option {OPTIONS}
 vsupply vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})
 vlogicsupply vlogic 0 pwl(0 0 {ramp:.6g} {{vlogic}})
@@ -62,22 +59,21 @@ cdecision decision 0 50f
 cload out 0 20p
 xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap decision ourazb
 .control
-save v(xdut.vref) v(xdut.ready) {" ".join(sorted({f"v({node})" for pair in node_pairs for node in pair if node != "0"}))}
-tran 20n {stop:.6g} uic
-{measures}
+save v(xdut.vref) v(xdut.ready) {" ".join(f"v({node})" for node in nodes)}
+tran 0.5u {stop:.6g} uic
 wrdata bias{index}.txt v(xdut.vref) v(xdut.ready)
+wrdata terminals{index}.txt {" ".join(f"v({node})" for node in nodes)}
 .endc
 """
-    log = inputs.simulate(f"startup{index}", f"ourazb power-up, {ramp:g} s ramp", body)
-    found = bench.spice.values(log)
-    highest = max(max(found[f"high{n}"], -found[f"low{n}"]) for n in range(len(node_pairs)))
+    inputs.simulate(f"startup{index}", f"ourazb power-up, {ramp:g} s ramp", body)
+    highest, pair = terminals.largest(node_pairs, terminals.load_columns(inputs.folder / f"terminals{index}.txt", nodes))
     time, data = charge.load_trace(inputs.folder / f"bias{index}.txt", columns=4)
     vref = data[:, 0]
     final = vref[-1]
     outside = np.nonzero(np.abs(vref - final) > SETTLE_BAND * abs(final))[0]
     settle = max(time[outside[-1]] - ramp, 0.0) if len(outside) else 0.0
     ready = time[np.argmax(data[:, 2] > 0.5 * data[-1, 2])] if data[-1, 2] > 1.0 else float("nan")
-    return settle, highest, ready
+    return settle, highest, ready, pair
 
 
 def main():
@@ -86,7 +82,8 @@ def main():
     node_pairs = pairs(inputs)
     settles, highs = [], []
     for index, ramp in enumerate(RAMPS):
-        settle, highest, ready = run(inputs, ramp, vin, node_pairs, index)
+        settle, highest, ready, pair = run(inputs, ramp, vin, node_pairs, index)
+        print(f"* ramp {ramp:g} s: largest terminal pair {pair[0]} to {pair[1]}")
         print(f"settle_ramp{index}_us = {settle * 1e6:.3f}")
         print(f"ready_ramp{index}_us = {ready * 1e6:.3f}")
         print(f"terminal_ramp{index}_v = {highest:.4f}")
@@ -97,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError, KeyError) as error:
-        print(f"startup: {error!r}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "startup")

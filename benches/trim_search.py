@@ -2,14 +2,12 @@
 sensor model, then the chosen code in normal mode at three input levels from both source impedances."""
 
 import os
-import sys
 
 import numpy as np
 
 from ourazb import bench, charge, hold, sensor
 
 LEVELS = (0.2, 0.85, 1.5)
-PER_CONDITION = (3, 2)    # settling and measured periods
 
 
 def normal_run(inputs, code):
@@ -19,25 +17,29 @@ def normal_run(inputs, code):
     schedule.add("vin", 0, LEVELS[0])
     schedule.add("source", 0, 0)
     period, windows = hold.SETTLE, {}
-    for source in (0, 1):
-        for level in LEVELS:
-            schedule.add("vin", period, level)
-            schedule.add("source", period, source)
-            windows[(source, level)] = period + PER_CONDITION[0]
-            period += sum(PER_CONDITION)
-    schedule.add("source", period, 0)
+    # Changes land early in ph1 of a period that is not measured. Each level is reached through 1 kOhm;
+    # 10 MOhm then takes over at the same level, and the 4.6 pF on IN settles to the source's drop of
+    # some microvolts within two periods.
+    for level in LEVELS:
+        schedule.add("vin", period + 0.05, level)
+        schedule.add("source", period + 0.05, 0)
+        windows[(0, level)] = period + 1
+        schedule.add("source", period + 2.05, 1)
+        windows[(1, level)] = period + 4
+        period += 5
     schedule.stopped_from = period
     stopped = {}
     for level in LEVELS:
-        schedule.add("vin", period, level)
+        schedule.add("vin", period + 0.05, level)
+        schedule.add("source", period + 0.05, 0)
         stopped[level] = period + 1
         period += 2
-    schedule.periods = period
+    schedule.periods = period + 1
     saved = ["qm"]
     inputs.simulate("normal", f"ourazb normal mode at code {code}", bench.buffer_deck(schedule, inputs.vlogic, saved))
     time, nodes = bench.traces(inputs.folder, saved)
     leak = {level: bench.current_pa(time, nodes["qm"], first, 1) for level, first in stopped.items()}
-    return {key: bench.current_pa(time, nodes["qm"], first, PER_CONDITION[1]) - leak[key[1]] for key, first in windows.items()}
+    return {key: bench.current_pa(time, nodes["qm"], first, 1) - leak[key[1]] for key, first in windows.items()}
 
 
 def main():
@@ -68,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"trim_search: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "trim_search")

@@ -1,13 +1,12 @@
 """Input current against trim code at 0.85 V in normal mode, and the hold-to-normal difference at 0, 16, 31."""
 
-import sys
 
 import numpy as np
 
-from ourazb import bench, charge, hold, sweep
+from ourazb import bench, hold, sweep
 
 VIN = 0.85
-SETTLE = 9           # bias ready, four gated periods, loop running
+SETTLE = 14          # bias ready, four gated periods, then the loop and CH settle
 HOLD_CODES = (0, 16, 31)
 STOPPED = 2
 
@@ -25,10 +24,10 @@ def plan():
         period += 1
     held = {}
     for code in HOLD_CODES:
-        held[code], period = hold.add_hold_test(schedule, period, code, VIN)
+        held[code], period = hold.add_hold_test(schedule, period, code)
     schedule.add("code", period, 16)
     schedule.stopped_from = period
-    schedule.periods = period + STOPPED
+    schedule.periods = period + STOPPED + 1
     return schedule, windows, held, period
 
 
@@ -59,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.BenchError, charge.MeasurementError, bench.spice.SimulationError) as error:
-        print(f"trim_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "trim_sweep")

@@ -1,6 +1,7 @@
 """Whole-buffer transients for the command benches: signoff's inputs, stimulus schedules, decks."""
 
 import os
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -157,3 +158,12 @@ def window_charges(time, meter_volts, first, count):
 
 def current_pa(time, meter_volts, first, count):
     return float(np.mean(window_charges(time, meter_volts, first, count)) / PERIOD * 1e12)
+
+
+def run_main(main, name):
+    """Run a command bench's main; a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (BenchError, charge.MeasurementError, spice.SimulationError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,48 +2,43 @@
 
 import numpy as np
 
-from . import bench, charge, sweep
+from . import bench, charge
 
 VIN_TRIM = 0.85
-SETTLE = 9
+SETTLE = 10
 LINE_CODES = (0, 16, 31)
-HELD = 2                  # held periods; the drift is read over the second
-COMPARATOR_STEP = 50e-6
-COMPARATOR_SPAN = 3e-3
-NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
+SHORT, LONG = 1, 2        # held periods of the two holds at each code
 
 
-PROBE = 10e-3             # IN step before the resample, so the resample charge measures the capacitance
-
-
-def add_hold_test(schedule, period, code, vin):
-    """One normal period at `code`, HELD periods in hold, then a resample against IN moved by PROBE.
-    Returns the periods (normal, first held, resample) and the next free period."""
-    schedule.add("code", period - 0.1, code)  # inside ph1, before the window opens
-    schedule.add("hold", period + 1, 1)
-    end = period + 1 + HELD
-    schedule.add("vin", end - 0.1, vin + PROBE)  # still in hold: the retimed HOLD falls late in ph2
-    schedule.add("hold", end, 0)
-    schedule.add("vin", end + 1, vin)
-    return (period, period + 1, end), end + 2
+def add_hold_test(schedule, period, code):
+    """A short and a long hold at `code`, each followed by a resample. The code is set inside ph1, so the
+    first hold already sees it. Returns the periods (short resample, long start, long resample) and the
+    next free period."""
+    schedule.add("code", period - 0.1, code)
+    schedule.add("hold", period, 1)
+    schedule.add("hold", period + SHORT, 0)
+    start = period + 1 + SHORT
+    schedule.add("hold", start, 1)
+    schedule.add("hold", start + LONG, 0)
+    return (period + SHORT, start, start + LONG), start + LONG + 1
 
 
 def hold_figures(time, nodes, test):
-    """Hold-mode current in pA, the capacitance that the resample recharges, and OUT minus IN at the
-    start of hold (the pedestal), from the traces qm, xdut.inp, in and out."""
-    normal, start, end = test
-    normal_charge = bench.window_charges(time, nodes["qm"], normal, 1)[0]
+    """Hold-mode current in pA, the capacitance that it discharges, and OUT minus IN at the start of the
+    hold (the pedestal), from the traces qm, xdut.inp, in and out. The current is the extra charge that
+    the resample after the long hold draws over the one after the short hold: the switch charges and the
+    pedestal are the same in both and cancel."""
+    short, start, end = test
+    recharge = [bench.window_charges(time, nodes["qm"], resample, 1)[0] for resample in (short, end)]
+    current = (recharge[1] - recharge[0]) / ((LONG - SHORT) * bench.PERIOD)
     edges = (np.array([start + 1, end]) + 0.25) * bench.PERIOD
     inp = np.interp(edges, time, nodes["xdut.inp"])
     drift = (inp[1] - inp[0]) / (edges[1] - edges[0])
-    sample = (end + 0.6) * bench.PERIOD  # before the retimed HOLD falls
-    gap = np.interp(sample, time, nodes["in"]) - np.interp(sample, time, nodes["xdut.inp"])
-    if abs(gap) < PROBE / 2:
-        raise charge.MeasurementError(f"IN moved only {gap * 1e3:.3f} mV from the held INP before the resample")
-    capacitance = (bench.window_charges(time, nodes["qm"], end, 1)[0] - normal_charge) / gap
+    if drift == 0:
+        raise charge.MeasurementError("INP did not move in hold")
     first = (start + 1.25) * bench.PERIOD
     pedestal = np.interp(first, time, nodes["out"] - nodes["in"]) - drift * (first - (start + 0.72) * bench.PERIOD)
-    return sweep.hold_current_pa(drift, capacitance), capacitance, pedestal
+    return current * 1e12, -current / drift, pedestal
 
 
 def hold_run(inputs):
@@ -54,7 +49,7 @@ def hold_run(inputs):
     schedule.add("hold", 0, 0)
     period, tests = SETTLE, {}
     for code in LINE_CODES:
-        tests[code], period = add_hold_test(schedule, period, code, VIN_TRIM)
+        tests[code], period = add_hold_test(schedule, period, code)
     schedule.periods = period
     saved = ["qm", "xdut.inp", "in", "out"]
     inputs.simulate("hold_line", "ourazb hold-mode line", bench.buffer_deck(schedule, inputs.vlogic, saved))

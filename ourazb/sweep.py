@@ -23,8 +23,3 @@ def range_margin(currents):
     """Distance from zero current to the nearer end of the span from code 0 to code 31, negative outside."""
     currents = _currents(currents)
     return float(min(-currents[0], currents[-1]))
-
-
-def hold_current_pa(drift_v_per_s, capacitance_f):
-    """Current into IN equivalent to a falling INP in hold."""
-    return -drift_v_per_s * capacitance_f * 1e12

@@ -33,11 +33,6 @@ def test_range_margin_inside_and_outside():
     assert sweep.range_margin(line(zero=34.0)) == pytest.approx(-0.6)   # zero above the span
 
 
-def test_hold_current_sign():
-    # INP falling 1 uV per period on 2.5 pF is 0.04 pA into IN
-    assert sweep.hold_current_pa(-1e-6 / 62.5e-6, 2.5e-12) == pytest.approx(0.04)
-
-
 def test_short_or_garbled_sweep_fails():
     with pytest.raises(MeasurementError):
         sweep.steps(line()[:31])

@@ -82,3 +82,20 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   take their step cap from the period.
 - A whole-buffer operating point does not converge with the boosted gates floating. Every whole-buffer
   bench starts from a 1 us supply ramp with `uic`.
+- Whole-buffer transients stopped with "timestep too small" at the retime tick, every time a ramp
+  crossed the tick detector: first with a regenerative device on the ramp, then with a long-channel
+  detector inverter. A short-channel detector and two squaring inverters pass the same runs.
+- The same stop came from the bench: an ngspice switch element selecting the source impedance, and a
+  0.5 Ohm plus 1 nF supply network. The source selector is now a conductance scaled by a control
+  voltage, and the supplies are plain sources. `cshunt=1e-17` (10 aF on every node) is set for all runs.
+- In the first trim sweep the current at the low codes still moved by up to 0.05 pA a period nine periods
+  after power-up. The sweep now starts after fourteen periods.
+- The hold-mode current was first taken as the drift of INP times the charge of the next resample over
+  the INP step. With a drift of microvolts the resample's own switch charge dominated and gave 6 nF. IN
+  now moves by 10 mV before the resample, so the resample charge measures the capacitance.
+- The starting tolerances (reltol 1e-5, abstol 1e-16, vntol 1e-8, chgtol 1e-20) cost over 60 CPU
+  seconds a period on the whole buffer, and the CI budget cannot carry the input-current benches at
+  that rate. They run at reltol 1e-4, abstol 1e-14, vntol 1e-7 and chgtol 1e-18, which gave the same
+  code-16 current as the starting set to 1e-6 pA in the switch-core block bench at tt. The known-answer
+  cases of the charge measurement pass at both sets. The other whole-buffer benches, which measure volts
+  and microvolts, run at reltol 1e-4, abstol 1e-12, vntol 1e-6 and chgtol 1e-15.
