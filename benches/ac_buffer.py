@@ -9,7 +9,6 @@ from ourazb import bench, response
 
 SETTLE = 9
 STEP = 10e-3
-OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
 WINDOWS = {"ph1": (0.05, 0.45), "ph2": (0.55, 0.68)}   # fractions of the period, clear of every switch edge
 FREQUENCIES = np.logspace(5.4, 7.5, 120)
 
@@ -26,7 +25,7 @@ def main():
     schedule.add("vin", SETTLE + WINDOWS["ph2"][0] - 0.25, vin)
     schedule.periods = SETTLE + 1
     saved = ["in", "xdut.inp", "out"]
-    deck = bench.buffer_deck(schedule, inputs.vlogic, saved, OPTIONS, tstep=50e-9)
+    deck = bench.buffer_deck(schedule, inputs.vlogic, saved, bench.VOLTAGE_OPTIONS, tstep=50e-9)
     inputs.simulate("steps", f"ourazb small steps at {vin:g} V", deck)
     time, nodes = bench.traces(inputs.folder, saved)
 

@@ -9,7 +9,6 @@ LOW, HIGH = 0.2, 1.5
 SETTLE = 12
 AFTER = 30
 BAND = 50e-6
-OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"  # microvolt errors, no charge budget
 
 
 def main():
@@ -21,7 +20,7 @@ def main():
     schedule.add("vin", SETTLE, HIGH)   # a quarter period in: inside ph1
     schedule.periods = SETTLE + AFTER
     saved = ["in", "out"]
-    inputs.simulate("step", "ourazb full-scale step inside ph1", bench.buffer_deck(schedule, inputs.vlogic, saved, OPTIONS))
+    inputs.simulate("step", "ourazb full-scale step inside ph1", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.VOLTAGE_OPTIONS))
     time, nodes = bench.traces(inputs.folder, saved)
 
     error = nodes["out"] - nodes["in"]

@@ -5,8 +5,8 @@ ourazb whole buffer, auto-zero running, settled output error and supply current
 .include ../cells/ourazb.spice
 
 * A settled error of microvolts needs no charge budget, so this run takes looser tolerances than the
-* input-current benches.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15
+* input-current benches, and 1 TOhm from every node to ground against time-step stalls.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
 
 * SUPPLIES
 * The run starts from a 1 us supply ramp, so the bias, the ready gating and the loop start as in use.

@@ -9,7 +9,6 @@ from ourazb import bench, sensor
 VIN = 0.85
 STEP = 2e-3
 SETTLE = 9
-OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"  # a logic-level check, no charge budget
 
 
 def plan():
@@ -35,7 +34,7 @@ def main():
     inputs = bench.Inputs.from_environment()
     schedule, reads = plan()
     saved = ["decision", "in", "out"]
-    inputs.simulate("polarity", "ourazb decision polarity", bench.buffer_deck(schedule, inputs.vlogic, saved, OPTIONS))
+    inputs.simulate("polarity", "ourazb decision polarity", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.VOLTAGE_OPTIONS))
     time, nodes = bench.traces(inputs.folder, saved)
     errors = 0
     for offset, swap, read in reads:

@@ -11,7 +11,6 @@ RAMPS = (1e-6, 1e-3)
 AFTER_RAMP = 10          # periods simulated after the ramp ends
 BOOSTED = ("switch_core", "sample_hold")
 SETTLE_BAND = 0.02
-OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"  # volts and microseconds, no charge budget
 
 
 def pairs(inputs):
@@ -40,7 +39,7 @@ def instance_nodes(instance):
 def run(inputs, ramp, vin, node_pairs, index):
     stop = ramp + AFTER_RAMP * bench.PERIOD + 300e-6
     nodes = sorted({node for pair in node_pairs for node in pair if node != "0"})
-    body = f""".option {OPTIONS}
+    body = f""".option {bench.VOLTAGE_OPTIONS}
 vsupply vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})
 vlogicsupply vlogic 0 pwl(0 0 {ramp:.6g} {{vlogic}})
 vsource source 0 {vin}

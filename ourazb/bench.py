@@ -14,6 +14,10 @@ PERIOD = 62.5e-6
 EDGE = 5e-9
 SOURCE_LOW, SOURCE_HIGH = 1e3, 10e6
 
+# Benches that measure volts and microseconds carry no charge budget. They take looser tolerances, and
+# 1 TOhm from every node to ground (1 pA at 1 V), which got them past time-step stalls.
+VOLTAGE_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12"
+
 
 class BenchError(RuntimeError):
     pass

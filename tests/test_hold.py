@@ -11,7 +11,7 @@ def traces(current_pa, capacitance=2.5e-12, switch_charge=-40e-15, pedestal=0.3e
     """Meter, INP, IN and OUT of one hold test at period 10, with the resample charges a hold makes."""
     schedule = bench.Schedule()
     test, _ = hold.add_hold_test(schedule, 10, 16)
-    normal, short, start, end = test
+    short, start, end = test
     time = np.linspace(0, (end + 2) * T, 200001)
     current = current_pa * 1e-12
     meter = np.zeros_like(time)

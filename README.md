@@ -33,7 +33,26 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 ```
 
 ## Results
-RESULTS_TABLE
+All figures below come from schematic simulations (no layout is drawn yet) at the typical corner
+(3.3 V, 27 C), each from one `signoff sim signoff/ourazb.toml BENCH --corner tt` run on the commit
+that added them. The full table over the three corners is written by `make test` to spec/table.md.
+
+| Row | Limit | Figure at tt | Bench |
+|---|---|---|---|
+| function_tt (settled OUT minus IN) | 0.2 mV max | 0.051 mV at 0.2 V, 0.016 mV at 0.85 V, 0.016 mV at 1.5 V | buffer_tran |
+| supply_current | 0.4 mA max | 0.173 mA | buffer_tran |
+| bandwidth | 1 MHz min | 2.32 MHz at 0.2 V, 2.39 MHz at 0.85 V | ac_buffer |
+| phase_margin | 50 deg min | 62.9 deg at 0.2 V, 63.0 deg at 0.85 V | ac_buffer |
+| integrator_phase_margin | 50 deg min | 102 deg | ac_integrator |
+| decision_polarity (project row) | 0 errors | 0 | decision_polarity |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | sar_bench |
+| step recovery (reported) | none | 688 us to 50 uV after 0.2 to 1.5 V inside ph1 | buffer_step |
+
+The trim sweep on the whole buffer gave 0.15 to 0.21 pA per code and +0.13 pA at the reset code, with
+zero current 2.9 pA inside the span (schematic, tt, from a trim_sweep run that started the sweep nine
+periods after power-up; the bench now waits fourteen). Rows that are not met or not built are listed,
+with their reasons, in signoff/pending.
+
 
 ## Commands
 
