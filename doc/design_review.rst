@@ -80,20 +80,23 @@ Plan review
      - M
      - A charge meter integrates the source current with the simulator's own integration. Tight tolerances,
        known-answer cases, CPU seconds per period measured and used to size the benches.
-     - tests/test_charge.py (0 and 0.01 pA known answers)
+     - tests/test_charge.py (0, 0.01 and 0.02 pA known answers at both tolerance sets); the input-current
+       benches run at reltol 1e-4, abstol 1e-14, vntol 1e-7, chgtol 1e-18 for CPU time (signoff/pending,
+       tolerances)
      - yes
    * - DR11
      - An input step inside ph1 corrupts the stored null for several periods.
      - M
      - None. The recovery time is reported.
-     - buffer_step at ss_cold
-     - no
+     - buffer_step at ss_cold (make test runs it; 688 us at tt)
+     - yes
    * - DR12
      - ac_buffer missed the drivers' reset load on OUT.
      - m
-     - ac_buffer holds the state that loads OUT most.
+     - ac_buffer measures small steps inside the running buffer in ph1 and in ph2 and keeps the lower
+       bandwidth and phase margin, so the state that loads OUT most counts.
      - ac_buffer
-     - no
+     - yes
    * - DR13
      - Nothing drove vref.
      - m
@@ -120,13 +123,15 @@ Second reading
      - S
      - SW1 and SW2 are each two boosted switches refreshed alternately inside ph2 while HOLD is low, so one
        always conducts.
-     - sample_hold block bench (step 0.2 to 1.5 V, power-up with OUT at 0 V)
-     - block bench
+     - sample_hold block bench (step 0.2 to 1.5 V, power-up with OUT at 0 V); buffer_step on the whole
+       buffer (OUT back within 2 uV of IN after 0.2 to 1.5 V at tt)
+     - yes
    * - R2
      - Two swapped windows detect the comparator offset but do not cancel it, so about a quarter of parts
        miss the 0.1 pA decision.
      - S
-     - Not built yet. A preamplifier that stores its offset before each STROBE.
+     - Not built yet: a preamplifier that stores its offset before each STROBE. Listed in signoff/pending
+       (comparator_offset).
      - sensor_model over mismatch samples
      - no
    * - R3
@@ -141,11 +146,12 @@ Second reading
      - S
      - Polarities fixed in the design: a higher code draws more current into IN, DECISION high in window
        1 means OUT above IN, and a bit is cleared only for a low then high pair.
-     - sar_bench and tests/test_sensor.py; a transistor run of DECISION is not built yet
-     - partly
+     - decision_polarity: the whole buffer in hold with IN moved 2 mV above and below OUT, strobed at
+       both SWAP levels, against the logic's rule (a project row, met at tt); sar_bench; tests/test_sensor.py
+     - yes
    * - R5
      - The trim input level was left open, but the 1 pA budget depends on it.
      - M
      - Trim at 0.85 V. The tolerance of that level is not specified yet.
-     - trim_search trims at 0.85 V only
+     - trim_search trims at 0.85 V only; listed in signoff/pending (trim_level)
      - partly

@@ -35,13 +35,14 @@ def bandwidth(frequencies, gain):
 
 
 def phase_margin(frequencies, closed):
-    """Phase margin of a unity-feedback loop from its closed-loop gain: L = H / (1 - H)."""
+    """Phase margin of a unity-feedback loop from its closed-loop gain: L = H / (1 - H). The first unity
+    crossing counts; far above it H is small and the step's numerical noise can make |L| cross again."""
     loop = closed / (1 - closed)
     magnitude = np.abs(loop)
     cross = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if not len(cross):
         raise MeasurementError("the loop gain does not cross unity inside the frequencies")
-    index = cross[-1]
+    index = cross[0]
     f = np.log10(frequencies[index: index + 2])
     m = np.log10(magnitude[index: index + 2])
     where = f[0] - m[0] * (f[1] - f[0]) / (m[1] - m[0])

@@ -37,6 +37,18 @@ def test_loop_phase_margin_from_closed_loop():
     assert 40 < margin < 60
 
 
+def test_first_crossing_counts_over_late_noise():
+    w1, w2 = 2 * np.pi * 2e6, 2 * np.pi * 3e6
+    closed = sg.lti([w1 * w2], [1, w2, w1 * w2])
+    time, source, out = step_through(closed)
+    gain = response.transfer(time, source, out, 0.5e-6, 30e-6, FREQUENCIES)
+    clean, crossover = response.phase_margin(FREQUENCIES, gain)
+    noisy = gain.copy()
+    noisy[(FREQUENCIES > 2e7) & (FREQUENCIES < 3e7)] = 0.6   # |L| = 1.5, crossing down again near 30 MHz
+    margin, found = response.phase_margin(FREQUENCIES, noisy)
+    assert found == pytest.approx(crossover) and margin == pytest.approx(clean)
+
+
 def test_swapped_input_and_output_fail_the_bandwidth():
     pole = 2 * np.pi * 2e6
     time, source, out = step_through(sg.lti([pole], [1, pole]))
