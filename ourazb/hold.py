@@ -50,7 +50,7 @@ def hold_run(inputs):
     period, tests = SETTLE, {}
     for code in LINE_CODES:
         tests[code], period = add_hold_test(schedule, period, code)
-    schedule.periods = period
+    schedule.periods = period + 1
     saved = ["qm", "xdut.inp", "in", "out"]
     inputs.simulate("hold_line", "ourazb hold-mode line", bench.buffer_deck(schedule, inputs.vlogic, saved))
     time, nodes = bench.traces(inputs.folder, saved)
