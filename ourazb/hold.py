@@ -8,6 +8,9 @@ VIN_TRIM = 0.85
 SETTLE = 10
 LINE_CODES = (0, 16, 31)
 SHORT, LONG = 1, 2        # held periods of the two holds at each code
+COMPARATOR_STEP = 50e-6
+COMPARATOR_SPAN = 3e-3
+NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
 
 
 def add_hold_test(schedule, period, code):

@@ -33,26 +33,39 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 ```
 
 ## Results
-All figures below come from schematic simulations (no layout is drawn yet) at the typical corner
-(3.3 V, 27 C), each from one `signoff sim signoff/ourazb.toml BENCH --corner tt` run on the commit
-that added them. The full table over the three corners is written by `make test` to spec/table.md.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| function_tt (settled OUT minus IN) | 0.2 mV max | 0.051 mV at 0.2 V, 0.016 mV at 0.85 V, 0.016 mV at 1.5 V | buffer_tran |
-| supply_current | 0.4 mA max | 0.173 mA | buffer_tran |
-| bandwidth | 1 MHz min | 2.32 MHz at 0.2 V, 2.39 MHz at 0.85 V | ac_buffer |
-| phase_margin | 50 deg min | 62.9 deg at 0.2 V, 63.0 deg at 0.85 V | ac_buffer |
-| integrator_phase_margin | 50 deg min | 102 deg | ac_integrator |
-| decision_polarity (project row) | 0 errors | 0 | decision_polarity |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | sar_bench |
-| step recovery (reported) | none | 688 us to 50 uV after 0.2 to 1.5 V inside ph1 | buffer_step |
+Every figure comes from schematic simulation (no layout is drawn yet), from one `signoff run` of
+signoff/ourazb.toml in a fresh clone at commit "Run voltage benches with a node shunt, fix the trim
+search's source changes, record the first results" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V,
+85 C), unless a line below says otherwise. `make test` rewrites the whole table
+in spec/table.md. Rows that are missed or not built stand, with their reasons, in signoff/pending.
 
-The trim sweep on the whole buffer gave 0.15 to 0.21 pA per code and +0.13 pA at the reset code, with
-zero current 2.9 pA inside the span (schematic, tt, from a trim_sweep run that started the sweep nine
-periods after power-up; the bench now waits fourteen). Rows that are not met or not built are listed,
-with their reasons, in signoff/pending.
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.050 / 0.015 / 0.016 | 0.013 / 0.017 / 0.017 | 0.010 / 8.47 / 0.010 | met at tt; missed at ff_hot, 0.85 V |
+| supply_current | 0.4 mA max | 0.173 | | | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.32 | 1.83 to 1.87 | 2.39 to 2.43 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.3 to 62.9 | 62.9 to 64.6 | 56.8 to 58.5 | met |
+| integrator_phase_margin | 50 deg min | 102.0 | 103.1 | 102.9 | met |
+| startup (bias settled after the 1 us and 1 ms ramps) | 100 us max | 1.0 | 1.3 | 406 | missed at ff_hot |
+| terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
+| decision_polarity (project row) | 0 errors | 0 | | | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
+| step recovery after 0.2 to 1.5 V in ph1 (reported) | none | 688 us | 688 us | | reported |
 
+The phase margins above were computed from that run's saved traces after the crossing fix of the same
+day (the run itself took the last unity crossing and reported noise near 25 MHz). The trim sweep, trim search and
+sensor rows are described below the table.
+
+TRIM_RESULTS
+
+## CPU time
+
+The whole buffer has 396 MOS and takes about 11 CPU seconds per clock period at the voltage benches'
+tolerances (buffer_tran at tt: 160 s for 14 periods, power-up included) and CPU_CURRENT at the
+input-current benches' tolerances. Every bench's period count is sized from these figures: each run
+spends about ten periods on power-up, the start-up gating and the first loop periods, and then one period
+per code or condition. CI_TIME
 
 ## Commands
 

@@ -99,3 +99,7 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   code-16 current as the starting set to 1e-6 pA in the switch-core block bench at tt. The known-answer
   cases of the charge measurement pass at both sets. The other whole-buffer benches, which measure volts
   and microvolts, run at reltol 1e-4, abstol 1e-12, vntol 1e-6 and chgtol 1e-15.
+- The first ac_buffer runs found phase margins of -11 to 179 deg at some points. Far above the real
+  crossover (1.3 to 1.8 MHz) the closed-loop gain is small, and the step's numerical noise made
+  |H/(1-H)| cross unity again near 25 MHz, where the last crossing was taken. The first crossing counts
+  now; on the same traces every point gives 58 to 65 deg.
