@@ -51,21 +51,41 @@ in spec/table.md. Rows that are missed or not built stand, with their reasons, i
 | terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| step recovery after 0.2 to 1.5 V in ph1 (reported) | none | 688 us | 688 us | | reported |
+| step recovery after 0.2 to 1.5 V in ph1 (`make step`) | none | | 688 us | | reported |
 
 The phase margins above were computed from that run's saved traces after the crossing fix of the same
 day (the run itself took the last unity crossing and reported noise near 25 MHz). The trim sweep, trim search and
 sensor rows are described below the table.
 
-TRIM_RESULTS
+The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source, same run) gives:
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| step_min_pa, step_max_pa | 0.1 to 0.4 | 0.187, 0.207 | 0.168, 0.175 | -6.62, 0.236 |
+| iin_untrimmed_pa (code 16) | reported | 0.071 | 0.071 | 0.213 |
+| range_margin_pa | 0 min | 3.09 | 2.68 | -21.4 |
+
+At tt and ss_cold the current is monotonic over all 32 codes, from -3.11 to +3.09 pA and from -2.69 to
++2.68 pA. At ff_hot the current at the low codes was still settling from power-up when the sweep reached
+them (21 pA at code 0, falling by about e every 2.5 periods, linear from code 11 on), which is the
+reason for the negative figures there. The rows on these figures are judged on the extracted core, which
+is not drawn yet. The trim search (trim_search) was stopped in this run to free the cores for the other
+benches, so the trimmed current has no figure yet.
 
 ## CPU time
 
 The whole buffer has 396 MOS and takes about 11 CPU seconds per clock period at the voltage benches'
-tolerances (buffer_tran at tt: 160 s for 14 periods, power-up included) and CPU_CURRENT at the
-input-current benches' tolerances. Every bench's period count is sized from these figures: each run
+tolerances (buffer_tran at tt: 160 s for 14 periods, power-up included) and about 30 wall seconds per period at the
+input-current benches' tolerances with all 8 cores loaded (trim_sweep: 64 periods in about 33 minutes;
+buffer_tran took 19 s per period under the same load). Every bench's period count is sized from these figures: each run
 spends about ten periods on power-up, the start-up gating and the first loop periods, and then one period
-per code or condition. CI_TIME
+per code or condition.
+
+The one CI run of this work did not finish: its twelve trim_search runs were stopped to let the other
+benches finish within the session, so there is no measured CI wall time yet. From the per-period costs
+above, a whole run with trim_search takes an estimated 80 to 90 minutes on 8 cores, over the CI budget of
+60 minutes and far from its aim of 30; the twelve trim searches (three corners, four samples) are about
+two thirds of it.
 
 ## Commands
 

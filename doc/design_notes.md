@@ -103,3 +103,7 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   crossover (1.3 to 1.8 MHz) the closed-loop gain is small, and the step's numerical noise made
   |H/(1-H)| cross unity again near 25 MHz, where the last crossing was taken. The first crossing counts
   now; on the same traces every point gives 58 to 65 deg.
+- At ff_hot the whole buffer is still settling long after power-up: the trim sweep's input current at
+  code 0 was 21 pA fourteen periods after the ramp and fell by about e every 2.5 periods, the settled
+  error at 0.85 V was 8.5 mV after fourteen periods, and vref left its 2 % band 406 us after the ramp.
+  Not mended yet; all three stand in signoff/pending.
