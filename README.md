@@ -49,6 +49,7 @@ in spec/table.md. Rows that are missed or not built stand, with their reasons, i
 | integrator_phase_margin | 50 deg min | 102.0 | 103.1 | 102.9 | met |
 | startup (bias settled after the 1 us and 1 ms ramps) | 100 us max | 1.0 | 1.3 | 406 | missed at ff_hot |
 | terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
+| sensor_resolution (sensor_model, run per corner by hand after a fix) | 0.1 pA max | 0.22 | | 1.5 | missed |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 | step recovery after 0.2 to 1.5 V in ph1 (`make step`) | none | | 688 us | | reported |
