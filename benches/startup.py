@@ -9,14 +9,14 @@ from ourazb import bench, charge, terminals
 
 RAMPS = (1e-6, 1e-3)
 AFTER_RAMP = 10          # periods simulated after the ramp ends
-BOOSTED = ("switch_core", "sample_hold")
+BOOSTED = (("switch_core", "xdut.xcore"), ("sample_hold", "xdut.xsample"))   # cell, instance
 SETTLE_BAND = 0.02
 
 
 def pairs(inputs):
     netlist = inputs.netlist.read_text()
     found = []
-    for cell, instance in (("switch_core", "xdut.xcore"), ("sample_hold", "xdut.xsample")):
+    for cell, instance in BOOSTED:
         ports = terminals.subcircuits(netlist)[cell][0]
         top = {port: node for port, node in zip(ports, instance_nodes(instance))}
         found += terminals.device_pairs(netlist, cell, instance, top)

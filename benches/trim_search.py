@@ -39,7 +39,8 @@ def normal_run(inputs, code):
     inputs.simulate("normal", f"ourazb normal mode at code {code}", bench.buffer_deck(schedule, inputs.vlogic, saved))
     time, nodes = bench.traces(inputs.folder, saved)
     leak = {level: bench.current_pa(time, nodes["qm"], first, 1) for level, first in stopped.items()}
-    return {key: bench.current_pa(time, nodes["qm"], first, 1) - leak[key[1]] for key, first in windows.items()}
+    return {key: charge.clock_related_pa(bench.current_pa(time, nodes["qm"], first, 1), leak[key[1]])
+            for key, first in windows.items()}
 
 
 def main():

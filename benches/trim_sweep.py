@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from ourazb import bench, hold, sweep
+from ourazb import bench, charge, hold, sweep
 
 VIN = 0.85
 SETTLE = 14          # bias ready, four gated periods, then the loop and CH settle
@@ -40,7 +40,8 @@ def main():
     meter = nodes["qm"]
 
     leak = bench.current_pa(time, meter, stopped + 1, STOPPED - 1)
-    current = np.array([bench.current_pa(time, meter, windows[code], 1) - leak for code in range(sweep.CODES)])
+    current = np.array([charge.clock_related_pa(bench.current_pa(time, meter, windows[code], 1), leak)
+                        for code in range(sweep.CODES)])
     steps = sweep.steps(current)
     for code, value in enumerate(current):
         print(f"iin_code{code}_pa = {value:.5f}")

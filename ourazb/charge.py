@@ -51,12 +51,6 @@ def current_pa(time, charge, start, period, count):
     return float(np.mean(charge_per_period(time, charge, start, period, count)) / period * 1e12)
 
 
-def spread_pa(time, charge, start, period, count):
-    """Largest period-to-period change of the current in pA, a settling check."""
-    charges = charge_per_period(time, charge, start, period, count)
-    return float(np.ptp(charges) / period * 1e12)
-
-
 def clock_related_pa(clocked_pa, stopped_pa):
     return clocked_pa - stopped_pa
 

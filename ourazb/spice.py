@@ -65,11 +65,3 @@ def run(deck, folder, name="deck", seconds=1800):
     if done.returncode != 0 or problems:
         raise SimulationError(f"{path}: ngspice failed: {(problems or ['exit code %d' % done.returncode])[0]}")
     return log
-
-
-def values(log):
-    """{name: value} of the lines 'name = number' in a log."""
-    found = {}
-    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log):
-        found[name.lower()] = float(number)
-    return found
