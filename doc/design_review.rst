@@ -25,7 +25,7 @@ Plan review
      - S
      - The sensor is budgeted as charge per window. SW2 is charge-balanced by a half-size dummy. The sensor
        model carries the pedestal outside the swap, taken from a hold-mode transistor run.
-     - sensor_model at every corner
+     - trim_search (resolution_pa) at every corner and mismatch sample
      - yes
    * - DR2
      - Dummies switched on the same phase as S3 share their charge between A and B and trim nothing.
@@ -43,7 +43,7 @@ Plan review
      - An ideal source stood in for the main amplifier on OUT in the input-current benches.
      - S
      - Every input-current bench instantiates the whole ourazb with its loop running.
-     - trim_sweep, trim_search, sensor_model
+     - trim_sweep, trim_search
      - yes
    * - DR5
      - Output offset storage folds the offset amplifier's wideband noise far above 40 nV/rtHz.
@@ -132,14 +132,14 @@ Second reading
      - S
      - Not built yet: a preamplifier that stores its offset before each STROBE. Listed in signoff/pending
        (comparator_offset).
-     - sensor_model over mismatch samples
+     - trim_search (resolution_pa) over mismatch samples
      - no
    * - R3
      - Switched-capacitor charge noise (kT times CA per period) accumulates on CH and was missing from the
        sensor budget.
      - S
      - The sensor model adds the accumulated charge noise.
-     - sensor_model
+     - trim_search (charge_noise_mv, resolution_pa)
      - yes
    * - R4
      - The polarity from input current through DECISION to the trim code was undefined.

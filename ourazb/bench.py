@@ -50,6 +50,9 @@ class Inputs:
     def simulate(self, name, title, body, seconds=3000):
         return spice.run(self.deck(title, body), self.folder, name, seconds)
 
+    def session(self, name, title, body, seconds=3000):
+        return spice.Session(self.deck(title, body), self.folder, name, seconds)
+
 
 @dataclass
 class Schedule:
@@ -83,6 +86,14 @@ class Schedule:
             points.append((time, level(value)))
         return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
+    def code_points(self, bit, vlogic):
+        return self._steps(self.code, 0.25, lambda code: vlogic * ((code >> bit) & 1))
+
+    def alter_code(self, vlogic):
+        """Control commands that hand a paused transient this schedule's code. A code change must already
+        stand in the running sources (with any code), so that its edges are time-step breakpoints."""
+        return [f"alter @vtrim{bit}[pwl] = [ {self.code_points(bit, vlogic)} ]" for bit in range(5)]
+
     def clock(self, vlogic):
         points = [(0.0, 0.0)]
         last = self.periods if self.stopped_from is None else self.stopped_from
@@ -97,7 +108,7 @@ class Schedule:
         lines = [f"vclock clocksource 0 pwl({self.clock(vlogic)})", "rclock clocksource clk 1k"]
         # Codes change a quarter period in, inside ph1, while the dummy drivers sit in reset.
         for bit in range(5):
-            lines.append(f"vtrim{bit} trimsource{bit} 0 pwl({self._steps(self.code, 0.25, lambda c: vlogic * ((c >> bit) & 1))})")
+            lines.append(f"vtrim{bit} trimsource{bit} 0 pwl({self.code_points(bit, vlogic)})")
             lines.append(f"rtrim{bit} trimsource{bit} trim{bit} 1k")
         for name in ("hold", "strobe", "swap"):
             lines.append(f"v{name} {name}source 0 pwl({self._steps(getattr(self, name), 0.25, lambda level: vlogic * level)})")
@@ -134,23 +145,32 @@ rmeter qm 0 1e15
 """
 
 
-def buffer_deck(schedule, vlogic, saved, options=None, tstep=0.5e-6):
+def buffer_netlist(schedule, vlogic, options=None):
     body = BUFFER.format(sources="\n".join(schedule.sources(vlogic)))
-    if options:
-        body = f".option {options}\n" + body
-    names = " ".join(f"v({node})" for node in saved)
+    return f".option {options}\n" + body if options else body
+
+
+def vectors(saved):
+    return " ".join(f"v({node})" for node in saved)
+
+
+def transient(schedule, tstep=0.5e-6):
+    return f"tran {tstep:.3g} {schedule.periods * PERIOD:.9g} uic"
+
+
+def buffer_deck(schedule, vlogic, saved, options=None, tstep=0.5e-6):
     control = f"""
 .control
-save {names}
-tran {tstep:.3g} {schedule.periods * PERIOD:.9g} uic
-wrdata traces.txt {names}
+save {vectors(saved)}
+{transient(schedule, tstep)}
+wrdata traces.txt {vectors(saved)}
 .endc
 """
-    return body + control
+    return buffer_netlist(schedule, vlogic, options) + control
 
 
-def traces(folder, saved):
-    columns = charge.load_trace(Path(folder) / "traces.txt", columns=2 * len(saved))
+def traces(folder, saved, name="traces.txt"):
+    columns = charge.load_trace(Path(folder) / name, columns=2 * len(saved))
     time, data = columns
     return time, {name: data[:, 2 * index] for index, name in enumerate(saved)}
 

@@ -1,4 +1,4 @@
-"""Transistor runs shared by the trim search and the sensor model: the hold-mode line and the comparator offset."""
+"""Hold-mode runs of the drift sensor: the hold tests, the line through codes 0, 16 and 31, and the comparator offset."""
 
 import numpy as np
 
@@ -44,19 +44,18 @@ def hold_figures(time, nodes, test):
     return current * 1e12, -current / drift, pedestal
 
 
-def hold_run(inputs):
-    """Hold-mode current, recharged capacitance and pedestal at each line code."""
-    schedule = bench.Schedule()
-    schedule.add("vin", 0, VIN_TRIM)
+def add_line(schedule):
+    """Hold tests at each line code after SETTLE periods at code 16. Returns the tests by code and the next
+    free period."""
     schedule.add("code", 0, 16)
-    schedule.add("hold", 0, 0)
     period, tests = SETTLE, {}
     for code in LINE_CODES:
         tests[code], period = add_hold_test(schedule, period, code)
-    schedule.periods = period + 1
-    saved = ["qm", "xdut.inp", "in", "out"]
-    inputs.simulate("hold_line", "ourazb hold-mode line", bench.buffer_deck(schedule, inputs.vlogic, saved))
-    time, nodes = bench.traces(inputs.folder, saved)
+    return tests, period
+
+
+def line_figures(time, nodes, tests):
+    """Hold-mode current, recharged capacitance and pedestal at each line code."""
     return {code: hold_figures(time, nodes, test) for code, test in tests.items()}
 
 
@@ -86,7 +85,7 @@ xcompare vdd 0 inp inn strobe swap q comparator
 cq q 0 20f
 .control
 save v(q)
-tran 2n {2 * len(steps) * cycle:.9g}
+tran 20n {2 * len(steps) * cycle:.9g}
 wrdata decisions.txt v(q)
 .endc
 """

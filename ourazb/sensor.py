@@ -1,5 +1,6 @@
 """Drift sensor and SAR search, as the trim logic and the comparator see them."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,6 +8,13 @@ import numpy as np
 PERIOD = 62.5e-6
 WINDOW_PERIODS = 503  # retimed HOLD rise to retimed STROBE
 RESET_CODE = 16
+BOLTZMANN = 1.380649e-23
+NODE_A_F = 0.25e-12   # node A in hold (offset amplifier gate, S1, S3 and dummy 1 junctions), design estimate
+
+
+def charge_noise_v(hold_f, kelvin, node_f=NODE_A_F, periods=WINDOW_PERIODS):
+    """Random charge that S1, S3 and S2 move onto CH over a window, kT*C_A each period, as a voltage on CH."""
+    return math.sqrt(periods * BOLTZMANN * kelvin * node_f) / hold_f
 
 
 @dataclass

@@ -52,3 +52,10 @@ def test_line_through_in_either_order():
     forward = sensor.line_through([0, 16, 31], [-3.0, 0.2, 3.3])
     backward = sensor.line_through([31, 0, 16], [3.3, -3.0, 0.2])
     assert forward(8) == pytest.approx(-1.4) and backward(8) == pytest.approx(-1.4)
+
+
+def test_charge_noise_known_value():
+    # 503 periods of kT*0.25 pF at 300 K on 2 pF is 0.361 mV rms
+    assert sensor.charge_noise_v(2e-12, 300.0) == pytest.approx(0.3609e-3, rel=1e-3)
+    assert sensor.charge_noise_v(4e-12, 300.0) == pytest.approx(0.3609e-3 / 2, rel=1e-3)
+    assert sensor.charge_noise_v(2e-12, 300.0, node_f=1e-12) == pytest.approx(2 * 0.3609e-3, rel=1e-3)

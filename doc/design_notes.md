@@ -107,3 +107,28 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   code 0 was 21 pA fourteen periods after the ramp and fell by about e every 2.5 periods, the settled
   error at 0.85 V was 8.5 mV after fourteen periods, and vref left its 2 % band 406 us after the ramp.
   Not mended yet; all three stand in signoff/pending.
+
+## CPU time
+
+We measured where the time of a whole-buffer run goes with a 12-period transient at tt (`.option acct`,
+one process on a loaded machine). At the voltage benches' tolerances a clocked period takes about 1,700
+time points and 15 to 19 CPU seconds, a period gated off before the phases start about 500 points. At the
+input-current tolerances a clocked period takes about 3,100 points and 29 to 32 CPU seconds. Four fifths of
+the points fall in the 40 ns after each clock edge, where the delay chain, the three phases and the boosted
+gates switch, with a median step of 17 ps. About a quarter of the attempted time points are rejected.
+
+- KLU gave the same number of time points and 9 to 11 % less CPU time at both tolerance sets, so the
+  configuration sets it for every run. It breaks .noise, and no signoff bench runs .noise yet.
+- The comparator's offset staircase ran with a 2 ns step cap (620,000 points, 3.4 minutes a sample).
+  With a 20 ns cap the strobe edges still land on breakpoints, the thresholds came out the same with an
+  input shifted by 0.37 mV, and the run takes a third of the points.
+- We tried a 50 ns grid of breakpoints on the input source over ac_buffer's step windows in place of the
+  50 ns step cap over the whole run. It saved a third of the CPU time, but the phase margin moved from
+  60.7 to 63.6 deg at 0.85 V, because ngspice restarts the integration at first order after every
+  breakpoint and damps the response. The step cap stays.
+- The trim search powered the buffer up twice, once for the hold-mode line and once for the normal-mode
+  currents. It now runs in one transient: ngspice in pipe mode stops after the line, Python runs the
+  SAR, `alter` hands the sources the chosen code, and the run resumes.
+- An edge that `alter` added to a paused PWL source came a whole time step late, because ngspice takes
+  the next breakpoint from the points that stood in the source when it paused. The deck now carries the
+  code change with a placeholder code, and `alter` only changes its level.
