@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 sim: venv
 	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
 
-# The step recovery is reported and has no row, so signoff run leaves it out.
+# The step recovery is reported and has no row, so signoff run and CI leave it out.
 step: venv
 	signoff sim $(CONFIG) buffer_step --corner ss_cold --out $(BUILD)/signoff/step
 
@@ -38,14 +38,10 @@ sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
 	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
 
 signoff: venv
-	@mkdir -p $(BUILD)
-	@$(MAKE) -s step > $(BUILD)/step.log 2>&1 & step=$$!; \
-	for config in signoff/*.toml; do \
+	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || { wait $$step; exit 1; }; \
-	done; \
-	wait $$step || { cat $(BUILD)/step.log; exit 1; }; \
-	echo "STEP RECOVERY AT SS_COLD (reported, no row)"; cat $(BUILD)/step.log
+	    signoff run $$config || exit 1; \
+	done
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 

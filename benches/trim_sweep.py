@@ -35,7 +35,7 @@ def main():
     inputs = bench.Inputs.from_environment()
     schedule, windows, held, stopped = plan()
     saved = ["qm", "xdut.inp", "in", "out"]
-    inputs.simulate("trim_sweep", "ourazb trim sweep at 0.85 V", bench.buffer_deck(schedule, inputs.vlogic, saved))
+    inputs.simulate("trim_sweep", "ourazb trim sweep at 0.85 V", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.CHARGE_OPTIONS))
     time, nodes = bench.traces(inputs.folder, saved)
     meter = nodes["qm"]
 

@@ -18,6 +18,11 @@ SOURCE_LOW, SOURCE_HIGH = 1e3, 10e6
 # 1 TOhm from every node to ground (1 pA at 1 V), which got them past time-step stalls.
 VOLTAGE_OPTIONS = "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12"
 
+# The input-current benches add KLU to signoff's options: the same time points at 9 % less CPU time. It is
+# not set for every run, because with it the integrator's operating point at ss_cold and the 1 ms power-up
+# at tt failed.
+CHARGE_OPTIONS = "klu"
+
 
 class BenchError(RuntimeError):
     pass

@@ -9,6 +9,7 @@ SETTLE = 10
 LINE_CODES = (0, 16, 31)
 SHORT, LONG = 1, 2        # held periods of the two holds at each code
 COMPARATOR_STEP = 50e-6
+COMPARATOR_COARSE = 250e-6
 COMPARATOR_SPAN = 3e-3
 NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
 
@@ -59,15 +60,18 @@ def line_figures(time, nodes, tests):
     return {code: hold_figures(time, nodes, test) for code, test in tests.items()}
 
 
-def comparator_offset(inputs):
-    """Input offset of the comparator at the trim level, from a staircase of input differences at both swaps."""
-    steps = np.arange(-COMPARATOR_SPAN, COMPARATOR_SPAN + COMPARATOR_STEP / 2, COMPARATOR_STEP)
+def staircase(inputs, first, second, name):
+    """The comparator's decisions at each input difference, the first list at swap 0, the second at swap 1.
+    Each list is led by a decision at the low end of the span, which is dropped: the first decision after
+    the start or after a swap came one fine step off in a run near the threshold."""
+    lead = [-COMPARATOR_SPAN]
+    steps = np.concatenate([lead, first, lead, second])
     cycle = 4e-6  # the comparator's input filters settle in about 0.4 us
     points, swaps, strobes = [], [], []
-    for index, difference in enumerate(np.concatenate([steps, steps])):
+    for index, difference in enumerate(steps):
         start = index * cycle
         points += [(start + 1e-9, difference), (start + cycle, difference)]
-        swap = inputs.vdd * (index >= len(steps))
+        swap = inputs.vdd * (index > len(first))
         swaps += [(start + 1e-9, swap), (start + cycle, swap)]
         strobes += [(start + 3e-6, 0.0), (start + 3e-6 + 1e-9, inputs.vdd), (start + 3.8e-6, inputs.vdd), (start + 3.8e-6 + 1e-9, 0.0)]
     pwl = lambda pairs: " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
@@ -85,15 +89,34 @@ xcompare vdd 0 inp inn strobe swap q comparator
 cq q 0 20f
 .control
 save v(q)
-tran 20n {2 * len(steps) * cycle:.9g}
-wrdata decisions.txt v(q)
+tran 20n {len(steps) * cycle:.9g}
+wrdata {name}.txt v(q)
 .endc
 """
-    inputs.simulate("comparator", "comparator offset staircase", body)
-    time, data = charge.load_trace(inputs.folder / "decisions.txt")
-    decided = np.interp(np.arange(2 * len(steps)) * cycle + 3.7e-6, time, data[:, 0]) > inputs.vdd / 2
-    first, second = decided[: len(steps)], decided[len(steps):]
+    inputs.simulate(name, "comparator offset staircase", body)
+    time, data = charge.load_trace(inputs.folder / f"{name}.txt")
+    decided = np.interp(np.arange(len(steps)) * cycle + 3.7e-6, time, data[:, 0]) > inputs.vdd / 2
+    return decided[1: len(first) + 1], decided[len(first) + 2:]
+
+
+def thresholds(decide):
+    """Lowest difference on the fine grid at which swap 0 decides 1, and at which swap 1 decides 0. A coarse
+    staircase over the whole span finds the step, and a fine one between its neighbours places it."""
+    grid = np.arange(-COMPARATOR_SPAN, COMPARATOR_SPAN + COMPARATOR_COARSE / 2, COMPARATOR_COARSE)
+    first, second = decide(grid, grid)
     # swap 0: q = 1 above -offset; swap 1: q = 1 below +offset
     if not first[-1] or first[0] or second[-1] or not second[0]:
         raise bench.BenchError("the comparator staircase did not cross its threshold")
-    return float((steps[np.argmax(second == 0)] - steps[np.argmax(first)]) / 2)
+    between = COMPARATOR_STEP * np.arange(1, round(COMPARATOR_COARSE / COMPARATOR_STEP) + 1)
+    rise, fall = grid[np.argmax(first) - 1] + between, grid[np.argmax(~second) - 1] + between
+    first, second = decide(rise, fall)
+    if not first.any() or second.all():
+        raise bench.BenchError("the fine staircase did not cross the threshold of the coarse one")
+    return float(rise[np.argmax(first)]), float(fall[np.argmax(~second)])
+
+
+def comparator_offset(inputs):
+    """Input offset of the comparator at the trim level, from staircases of input differences at both swaps."""
+    runs = iter(("comparator_coarse", "comparator_fine"))
+    low, high = thresholds(lambda first, second: staircase(inputs, first, second, next(runs)))
+    return (high - low) / 2

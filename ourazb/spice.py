@@ -21,7 +21,7 @@ TYPICAL = """.lib {models}/cornerMOShv.lib mos_tt
 .param vlogic=1.2
 """
 
-# The starting set for input current, and the set the whole-buffer benches run at
+# The starting set for input current, and the set the whole-buffer input-current benches run at
 STARTING = "reltol=1e-5 abstol=1e-16 vntol=1e-8 chgtol=1e-20 method=gear"
 BENCH = "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-18 method=gear cshunt=1e-17 klu"
 

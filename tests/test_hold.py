@@ -43,3 +43,43 @@ def test_still_inp_fails():
     time, nodes, test = traces(0.0)
     with pytest.raises(MeasurementError):
         hold.hold_figures(time, nodes, test)
+
+
+def comparator(offset, log=None):
+    """Decisions of an ideal comparator with an input offset: swap 0 decides 1 above -offset, swap 1
+    decides 1 below +offset."""
+    def decide(first, second):
+        if log is not None:
+            log.append(len(first) + len(second))
+        return np.asarray(first) > -offset, np.asarray(second) < offset
+    return decide
+
+
+@pytest.mark.parametrize("offset, low, high", [(0.37e-3, -0.35e-3, 0.40e-3), (-1.13e-3, 1.15e-3, -1.10e-3)])
+def test_thresholds_of_a_known_offset(offset, low, high):
+    found = hold.thresholds(comparator(offset))
+    assert found == pytest.approx((low, high), abs=1e-9)
+    assert (found[1] - found[0]) / 2 == pytest.approx(offset, abs=hold.COMPARATOR_STEP / 2)
+
+
+def test_thresholds_take_few_decisions():
+    log = []
+    hold.thresholds(comparator(0.2e-3, log))
+    assert log == [50, 10]
+
+
+def test_offset_beyond_the_span_fails():
+    with pytest.raises(hold.bench.BenchError):
+        hold.thresholds(comparator(4e-3))
+
+
+def test_fine_staircase_without_a_crossing_fails():
+    calls = []
+
+    def flaky(first, second):
+        calls.append(1)
+        if len(calls) == 1:
+            return comparator(0.0)(first, second)
+        return np.zeros(len(first), bool), np.ones(len(second), bool)
+    with pytest.raises(hold.bench.BenchError):
+        hold.thresholds(flaky)

@@ -117,11 +117,18 @@ input-current tolerances a clocked period takes about 3,100 points and 29 to 32 
 the points fall in the 40 ns after each clock edge, where the delay chain, the three phases and the boosted
 gates switch, with a median step of 17 ps. About a quarter of the attempted time points are rejected.
 
-- KLU gave the same number of time points and 9 to 11 % less CPU time at both tolerance sets, so the
-  configuration sets it for every run. It breaks .noise, and no signoff bench runs .noise yet.
-- The comparator's offset staircase ran with a 2 ns step cap (620,000 points, 3.4 minutes a sample).
-  With a 20 ns cap the strobe edges still land on breakpoints, the thresholds came out the same with an
-  input shifted by 0.37 mV, and the run takes a third of the points.
+- KLU gave the same number of time points and 9 to 11 % less CPU time at both tolerance sets. Set for
+  every run, it broke two benches in the first full run with it: the integrator's operating point at
+  ss_cold did not converge and fell back to a transient one, where the loop gain read -92 dB at 10 kHz
+  and ac_integrator found no unity crossing, and the 1 ms power-up at tt stopped with "timestep too small" at node in.
+  Only trim_search and trim_sweep, which take most of the CPU time, set KLU now. It also breaks .noise.
+- The comparator's offset staircase ran 242 decisions with a 2 ns step cap (620,000 points, 3.4 minutes
+  a sample). A 20 ns cap gave the same thresholds with an input shifted by 0.37 mV and by -1.13 mV. A
+  coarse staircase at 250 uV over the whole span, then a fine one at 50 uV between the two coarse steps
+  that bracket each threshold, takes 60 decisions and 25 s. Its first fine decision came one step off
+  (-0.45 mV in place of -0.40 mV) because it was the first after the start or after a swap, so each
+  staircase now opens with a dropped decision at the low end of the span, and both shifted cases give
+  the thresholds of the full staircase again.
 - We tried a 50 ns grid of breakpoints on the input source over ac_buffer's step windows in place of the
   50 ns step cap over the whole run. It saved a third of the CPU time, but the phase margin moved from
   60.7 to 63.6 deg at 0.85 V, because ngspice restarts the integration at first order after every
