@@ -35,6 +35,8 @@ def plan():
         period += 5
 
     # CLOCK STOPPED
+    # The last window ends a quarter period into the next period, so the clock runs one period more.
+    period += 1
     schedule.stopped_from = period
     stopped = {}
     for level in LEVELS:

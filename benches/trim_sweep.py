@@ -25,6 +25,8 @@ def plan():
     held = {}
     for code in HOLD_CODES:
         held[code], period = hold.add_hold_test(schedule, period, code)
+    # The last resample window ends a quarter period into the next period, so the clock runs one more.
+    period += 1
     schedule.add("code", period, 16)
     schedule.stopped_from = period
     schedule.periods = period + STOPPED + 1

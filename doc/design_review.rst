@@ -88,7 +88,7 @@ Plan review
      - An input step inside ph1 corrupts the stored null for several periods.
      - M
      - None. The recovery time is reported.
-     - buffer_step at ss_cold (make test runs it; 688 us at tt)
+     - buffer_step at ss_cold, run by hand as `make step` outside CI (687.5 us)
      - yes
    * - DR12
      - ac_buffer missed the drivers' reset load on OUT.

@@ -13,6 +13,7 @@ def test_every_level_is_measured_from_both_sources_and_stopped():
     schedule, tests, pause, windows, stopped = trim_search.plan()
     assert sorted(windows) == sorted((source, level) for source in (0, 1) for level in trim_search.LEVELS)
     assert sorted(stopped) == sorted(trim_search.LEVELS)
-    assert max(windows.values()) < schedule.stopped_from <= min(stopped.values())
+    # a window runs from a quarter period in to a quarter period into the next, past its clock edge
+    assert max(windows.values()) + 2 <= schedule.stopped_from <= min(stopped.values())
     assert max(stopped.values()) + 1.25 <= schedule.periods
     assert sorted(tests) == sorted(hold.LINE_CODES)

@@ -34,59 +34,72 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 
 ## Results
 
-Every figure comes from schematic simulation (no layout is drawn yet), from one `signoff run` of
-signoff/ourazb.toml in a fresh clone at commit "Run voltage benches with a node shunt, fix the trim
-search's source changes, record the first results" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V,
-85 C), unless a line below says otherwise. `make test` rewrites the whole table
-in spec/table.md. Rows that are missed or not built stand, with their reasons, in signoff/pending.
+Every figure comes from schematic simulation (no layout is drawn yet), from one run of `bash .ci/run` in a
+fresh clone with an empty HOME at commit "Set KLU only for the input-current benches, find the comparator
+thresholds with a coarse and a fine staircase, and leave the step recovery out of CI" (tt: 3.3 V, 27 C;
+ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise. `make test` rewrites the whole
+table in build/signoff/ourazb/spec/table.md. Rows that are missed or not built stand, with their reasons,
+in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.050 / 0.015 / 0.016 | 0.013 / 0.017 / 0.017 | 0.010 / 8.47 / 0.010 | met at tt; missed at ff_hot, 0.85 V |
 | supply_current | 0.4 mA max | 0.173 | | | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.32 | 1.83 to 1.87 | 2.39 to 2.43 | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.32 | 1.83 to 1.89 | 2.38 to 2.43 | met |
 | phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.3 to 62.9 | 62.9 to 64.6 | 56.8 to 58.5 | met |
 | integrator_phase_margin | 50 deg min | 102.0 | 103.1 | 102.9 | met |
 | startup (bias settled after the 1 us and 1 ms ramps) | 100 us max | 1.0 | 1.3 | 406 | missed at ff_hot |
 | terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
-| sensor_resolution (sensor_model, run per corner by hand after a fix) | 0.1 pA max | 0.22 | | 1.5 | missed |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.186, 0.206 | 0.168, 0.175 | -6.62, 0.236 | max met; min missed at ff_hot |
+| untrimmed_in_range | 0 pA min | 3.09 | 2.68 | -21.4 | missed at ff_hot |
+| iin_untrimmed (code 16, reported) | none | 0.069 | 0.072 | 0.213 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | 6.14 | 4.89 | 31.2 | missed |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.14 to 0.30, inf | 0.09 to 0.40, inf | 0.96 to 1.6 | missed |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| step recovery after 0.2 to 1.5 V in ph1 (`make step`) | none | | 688 us | | reported |
+| step recovery after 0.2 to 1.5 V in ph1 (`make step`, run by hand) | none | | 688 us | | reported |
 
-The phase margins above were computed from that run's saved traces after the crossing fix of the same
-day (the run itself took the last unity crossing and reported noise near 25 MHz). The trim sweep, trim search and
-sensor rows are described below the table.
+The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at tt and
+ss_cold, from -3.11 to +3.09 pA and from -2.69 to +2.68 pA. At ff_hot the current at the low codes is
+still settling from power-up when the sweep reaches them (21 pA at code 0, falling by about e every 2.5
+periods, linear from code 11 on), which gives the negative figures there. The hold-to-normal difference
+is 0.02 to 0.06 pA at code 16 at every corner, but -27 to -59 pA at code 31, where the hold test follows the
+line's last code change.
 
-The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source, same run) gives:
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| step_min_pa, step_max_pa | 0.1 to 0.4 | 0.187, 0.207 | 0.168, 0.175 | -6.62, 0.236 |
-| iin_untrimmed_pa (code 16) | reported | 0.071 | 0.071 | 0.213 |
-| range_margin_pa | 0 min | 3.09 | 2.68 | -21.4 |
-
-At tt and ss_cold the current is monotonic over all 32 codes, from -3.11 to +3.09 pA and from -2.69 to
-+2.68 pA. At ff_hot the current at the low codes was still settling from power-up when the sweep reached
-them (21 pA at code 0, falling by about e every 2.5 periods, linear from code 11 on), which is the
-reason for the negative figures there. The rows on these figures are judged on the extracted core, which
-is not drawn yet. The trim search (trim_search) was stopped in this run to free the cores for the other
-benches, so the trimmed current has no figure yet.
+The trim search (trim_search) trims each sample at 0.85 V and then reads the chosen code at 0.2, 0.85 and
+1.5 V from 1 kOhm and 10 MOhm. At tt and ss_cold the windows at 0.85 V read -2.5 to +3.0 pA, and the worst
+figures come from the windows right after a step of IN (the 10 MOhm windows at 1.5 V read -3.2 to
+-6.1 pA), because each level is measured one period after its step while the loop needs about eleven
+periods to recover. At ff_hot every sample chose code 0, because the hold line was still settling from
+power-up. Two samples (tt 3, ss_cold 2) read a negative capacitance at INP from the hold line, so their
+sensor resolution is infinite. The rows on iin_trimmed, the trim steps and the range are judged on the
+extracted core, which is not drawn yet.
 
 ## CPU time
 
-The whole buffer has 396 MOS and takes about 11 CPU seconds per clock period at the voltage benches'
-tolerances (buffer_tran at tt: 160 s for 14 periods, power-up included) and about 30 wall seconds per period at the
-input-current benches' tolerances with all 8 cores loaded (trim_sweep: 64 periods in about 33 minutes;
-buffer_tran took 19 s per period under the same load). Every bench's period count is sized from these figures: each run
-spends about ten periods on power-up, the start-up gating and the first loop periods, and then one period
-per code or condition.
+The whole buffer has 396 MOS. A clocked period at tt costs about 1,700 time points and 15 to 19 CPU
+seconds at the voltage benches' tolerances, and about 3,600 to 4,500 points and 25 to 32 CPU seconds at the
+input-current benches' tolerances (trim_search, tt sample 1 of the run above: 141,669 points over 48
+periods, 18.8 minutes with the machine loaded). A period before the phases start costs about a fifth of a
+clocked one, and a period with the clock stopped about a twentieth. Four fifths of the points fall in the
+40 ns after each clock edge. The period counts below are sized from these figures: each run spends about
+ten periods on power-up, the start-up gating and the first loop periods, and then one period per code,
+window or condition.
 
-The one CI run of this work did not finish: its twelve trim_search runs were stopped to let the other
-benches finish within the session, so there is no measured CI wall time yet. From the per-period costs
-above, a whole run with trim_search takes an estimated 80 to 90 minutes on 8 cores, over the CI budget of
-60 minutes and far from its aim of 30; the twelve trim searches (three corners, four samples) are about
-two thirds of it.
+| Bench | Runs in CI | Periods a run | Tolerances |
+|---|---|---|---|
+| trim_search | 12 (3 corners, 4 samples) | 48, after two comparator staircases | input current, KLU |
+| trim_sweep | 3 | 64 | input current, KLU |
+| buffer_tran | 9 | 14 | voltage |
+| ac_buffer | 9 | 10, 50 ns step cap | voltage |
+| startup | 3, two ramps each | 15 and 31 | voltage |
+| decision_polarity | 1 | 19 | voltage |
+| ac_integrator | 3 | .ac on three blocks | signoff's |
+| buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
+
+The CI run above took 2841 s on 8 cores: 47 minutes, under the 60-minute budget and over the
+specification's aim of 30 minutes (listed as ci_time in signoff/pending). The twelve trim searches take
+the first 19 minutes on every core, and the three trim sweeps the last 28.
 
 ## Commands
 
@@ -94,6 +107,7 @@ two thirds of it.
 |---|---|
 | `make sim` | Whole-buffer transient (buffer_tran) at one corner: `make sim CORNER=ss TEMP=0 VDD=3.0` |
 | `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step); it has no row and CI does not run it |
 
 Both set up their own Python environment (.venv) from requirements.txt. CI runs `bash .ci/run`, which
 installs the Debian packages it needs and runs `make test`.

@@ -90,6 +90,12 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   voltage, and the supplies are plain sources. `cshunt=1e-17` (10 aF on every node) is set for all runs.
 - In the first trim sweep the current at the low codes still moved by up to 0.05 pA a period nine periods
   after power-up. The sweep now starts after fourteen periods.
+- The last window of trim_sweep (the resample after the hold at code 31) and of trim_search (the 10 MOhm
+  window at 1.5 V) ran from a quarter period in to a quarter period into the next period, and the clock
+  stopped at the start of that next period. Each window so missed the switch charges of one ph1 start.
+  In the first CI run with the one-transient trim search this read as a hold-to-normal difference of
+  -27 to -59 pA at code 31 and a recharged capacitance of -39 to -60 pF there. The clock now runs one
+  period past the last window, and the plan tests check it.
 - The hold-mode current was first taken as the drift of INP times the charge of the next resample over
   the INP step. With a drift of microvolts the resample's own switch charge dominated and gave 6 nF. IN
   now moves by 10 mV before the resample, so the resample charge measures the capacitance.
@@ -128,7 +134,9 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   that bracket each threshold, takes 60 decisions and 25 s. Its first fine decision came one step off
   (-0.45 mV in place of -0.40 mV) because it was the first after the start or after a swap, so each
   staircase now opens with a dropped decision at the low end of the span, and both shifted cases give
-  the thresholds of the full staircase again.
+  the thresholds of the full staircase again. In the CI runs before and after the change, seven of the
+  eight tt and ss_cold samples gave the same offset, and ss_cold sample 1 gave -0.150 mV in place of
+  -0.175 mV (one threshold one fine step apart).
 - We tried a 50 ns grid of breakpoints on the input source over ac_buffer's step windows in place of the
   50 ns step cap over the whole run. It saved a third of the CPU time, but the phase margin moved from
   60.7 to 63.6 deg at 0.85 V, because ngspice restarts the integration at first order after every
