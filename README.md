@@ -35,11 +35,10 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 ## Results
 
 Every figure comes from schematic simulation (no layout is drawn yet), from one run of `bash .ci/run` in a
-fresh clone with an empty HOME at commit "Set KLU only for the input-current benches, find the comparator
-thresholds with a coarse and a fine staircase, and leave the step recovery out of CI" (tt: 3.3 V, 27 C;
-ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise. `make test` rewrites the whole
-table in build/signoff/ourazb/spec/table.md. Rows that are missed or not built stand, with their reasons,
-in signoff/pending.
+fresh clone with an empty HOME at commit "Run the clock one period past the last window of the trim sweep
+and the trim search" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says
+otherwise. `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are
+missed or not built stand, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -52,8 +51,8 @@ in signoff/pending.
 | terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
 | trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.186, 0.206 | 0.168, 0.175 | -6.62, 0.236 | max met; min missed at ff_hot |
 | untrimmed_in_range | 0 pA min | 3.09 | 2.68 | -21.4 | missed at ff_hot |
-| iin_untrimmed (code 16, reported) | none | 0.069 | 0.072 | 0.213 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | 6.14 | 4.89 | 31.2 | missed |
+| iin_untrimmed (code 16, reported) | none | 0.074 | 0.074 | 0.209 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | 5.78 | 2.58 | 25.5 | missed |
 | sensor_resolution (4 samples) | 0.1 pA max | 0.14 to 0.30, inf | 0.09 to 0.40, inf | 0.96 to 1.6 | missed |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
@@ -61,26 +60,26 @@ in signoff/pending.
 
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at tt and
 ss_cold, from -3.11 to +3.09 pA and from -2.69 to +2.68 pA. At ff_hot the current at the low codes is
-still settling from power-up when the sweep reaches them (21 pA at code 0, falling by about e every 2.5
-periods, linear from code 11 on), which gives the negative figures there. The hold-to-normal difference
-is 0.02 to 0.06 pA at code 16 at every corner, but -27 to -59 pA at code 31, where the hold test follows the
-line's last code change.
+still settling from power-up when the sweep reaches them (21.4 pA at code 0, 14.8 pA at code 1), which
+gives the negative figures there. The hold-to-normal difference is -0.04 to +0.16 pA at codes 0, 16 and
+31 at every corner, except -24.9 pA at code 0 at ff_hot.
 
 The trim search (trim_search) trims each sample at 0.85 V and then reads the chosen code at 0.2, 0.85 and
-1.5 V from 1 kOhm and 10 MOhm. At tt and ss_cold the windows at 0.85 V read -2.5 to +3.0 pA, and the worst
-figures come from the windows right after a step of IN (the 10 MOhm windows at 1.5 V read -3.2 to
--6.1 pA), because each level is measured one period after its step while the loop needs about eleven
-periods to recover. At ff_hot every sample chose code 0, because the hold line was still settling from
-power-up. Two samples (tt 3, ss_cold 2) read a negative capacitance at INP from the hold line, so their
-sensor resolution is infinite. The rows on iin_trimmed, the trim steps and the range are judged on the
-extracted core, which is not drawn yet.
+1.5 V from 1 kOhm and 10 MOhm. At tt and ss_cold the windows at 0.85 V read -2.5 to +3.0 pA. The 1 kOhm
+windows at 0.2 and 1.5 V come one period after a step of IN, while the loop needs about eleven periods to
+recover from a step, and read up to 5.8 pA. Two samples (tt 3, ss_cold 2) read a negative capacitance
+at INP from the hold line, so their searches ran to code 31 and code 0 and their sensor resolution is
+infinite. At ff_hot every sample chose code 0, because the hold line was still settling from power-up.
+The clock-stopped reference at 0.85 V is not settled there either: its windows moved by one period
+between this run and the one before, and the 0.85 V figures moved by about 2 pA. The rows on
+iin_trimmed, the trim steps and the range are judged on the extracted core, which is not drawn yet.
 
 ## CPU time
 
 The whole buffer has 396 MOS. A clocked period at tt costs about 1,700 time points and 15 to 19 CPU
-seconds at the voltage benches' tolerances, and about 3,600 to 4,500 points and 25 to 32 CPU seconds at the
-input-current benches' tolerances (trim_search, tt sample 1 of the run above: 141,669 points over 48
-periods, 18.8 minutes with the machine loaded). A period before the phases start costs about a fifth of a
+seconds at the voltage benches' tolerances (a 12-period scratch run at tt), and about 3,600 to 4,500 points and 25 to 32 CPU seconds at the
+input-current benches' tolerances (trim_search, tt sample 1 of the run above: 145,264 points over 49
+periods, 22 minutes with the machine loaded). A period before the phases start costs about a fifth of a
 clocked one, and a period with the clock stopped about a twentieth. Four fifths of the points fall in the
 40 ns after each clock edge. The period counts below are sized from these figures: each run spends about
 ten periods on power-up, the start-up gating and the first loop periods, and then one period per code,
@@ -88,8 +87,8 @@ window or condition.
 
 | Bench | Runs in CI | Periods a run | Tolerances |
 |---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 48, after two comparator staircases | input current, KLU |
-| trim_sweep | 3 | 64 | input current, KLU |
+| trim_search | 12 (3 corners, 4 samples) | 49, after two comparator staircases | input current, KLU |
+| trim_sweep | 3 | 65 | input current, KLU |
 | buffer_tran | 9 | 14 | voltage |
 | ac_buffer | 9 | 10, 50 ns step cap | voltage |
 | startup | 3, two ramps each | 15 and 31 | voltage |
@@ -97,9 +96,11 @@ window or condition.
 | ac_integrator | 3 | .ac on three blocks | signoff's |
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
 
-The CI run above took 2841 s on 8 cores: 47 minutes, under the 60-minute budget and over the
-specification's aim of 30 minutes (listed as ci_time in signoff/pending). The twelve trim searches take
-the first 19 minutes on every core, and the three trim sweeps the last 28.
+The CI run above took 3361 s on 8 cores (56 minutes), and the run before it, of the commit before with
+one period less in each trim search and trim sweep, took 2841 s (47 minutes). Both are under the
+60-minute budget and over the specification's aim of 30 minutes (listed as ci_time in signoff/pending).
+Eight trim searches fill every core for the first 19 to 22 minutes. The other four then run beside the
+three trim sweeps, which take the last 26 to 33 minutes.
 
 ## Commands
 

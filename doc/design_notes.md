@@ -95,7 +95,8 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   stopped at the start of that next period. Each window so missed the switch charges of one ph1 start.
   In the first CI run with the one-transient trim search this read as a hold-to-normal difference of
   -27 to -59 pA at code 31 and a recharged capacitance of -39 to -60 pF there. The clock now runs one
-  period past the last window, and the plan tests check it.
+  period past the last window, and the plan tests check it. The next CI run gave a difference of 0.03
+  to 0.16 pA and 4.0 to 4.4 pF at code 31.
 - The hold-mode current was first taken as the drift of INP times the charge of the next resample over
   the INP step. With a drift of microvolts the resample's own switch charge dominated and gave 6 nF. IN
   now moves by 10 mV before the resample, so the resample charge measures the capacitance.
