@@ -48,7 +48,7 @@ def plan():
     return schedule, tests, pause, windows, stopped
 
 
-def sample_sensor(inputs, line, offset):
+def sample_sensor(line, offset):
     """The sensor model with this sample's hold capacitance, pedestal and comparator offset."""
     capacitance = float(np.mean([value[1] for value in line.values()]))
     pedestal = float(np.mean([value[2] for value in line.values()]))
@@ -76,7 +76,7 @@ def main():
         for code, (current, capacitance, _) in line.items():
             print(f"hold_code{code}_pa = {current:.5f}")
             print(f"hold_capacitance_code{code}_pf = {capacitance * 1e12:.4f}")
-        probe = sample_sensor(inputs, line, offset)
+        probe = sample_sensor(line, offset)
         model = sensor.line_through(list(line), [value[0] for value in line.values()])
         code = sensor.search(model, probe, rng=np.random.default_rng(seed))
         print(f"code = {code}")
