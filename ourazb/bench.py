@@ -189,6 +189,11 @@ def current_pa(time, meter_volts, first, count):
     return float(np.mean(window_charges(time, meter_volts, first, count)) / PERIOD * 1e12)
 
 
+def settled_pa(time, meter_volts, first):
+    """Current of the two periods from `first`, which must agree within 0.005 pA."""
+    return charge.settled_pa(time, meter_volts * 1e-12, (first + 0.25) * PERIOD, PERIOD)
+
+
 def run_main(main, name):
     """Run a command bench's main; a failed simulation or measurement exits non-zero with its reason."""
     try:

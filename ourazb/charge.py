@@ -51,6 +51,15 @@ def current_pa(time, charge, start, period, count):
     return float(np.mean(charge_per_period(time, charge, start, period, count)) / period * 1e12)
 
 
+def settled_pa(time, charge, start, period, agree_pa=0.005):
+    """Mean current in pA of two consecutive whole periods from `start`, refused when they differ by more
+    than `agree_pa`: a window still settling gives no figure."""
+    first, second = charge_per_period(time, charge, start, period, 2) / period * 1e12
+    if not abs(second - first) <= agree_pa:
+        raise MeasurementError(f"not in steady state at {start:.6g} s: {first:.4f} and {second:.4f} pA in consecutive periods")
+    return float((first + second) / 2)
+
+
 def clock_related_pa(clocked_pa, stopped_pa):
     return clocked_pa - stopped_pa
 

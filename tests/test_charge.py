@@ -40,6 +40,31 @@ def test_partial_period_would_show_ripple():
     assert abs(shifted) > 1.0
 
 
+def test_steady_current_is_settled():
+    time, q = ripple_trace(0.37e-12)
+    assert charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD) == pytest.approx(0.37, abs=1e-4)
+    time, q = ripple_trace(-0.74e-12)
+    assert charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD) == pytest.approx(-0.74, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_current_is_refused(sign):
+    # 1 pA decaying by a quarter a period: consecutive periods differ by far more than 0.005 pA
+    time, q = ripple_trace(0.0)
+    q = q + sign * 1e-12 * PERIOD * (1 - 0.75 ** (time / PERIOD)) / (1 - 0.75)
+    with pytest.raises(charge.MeasurementError, match="not in steady state"):
+        charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD)
+
+
+def test_small_drift_just_inside_agreement():
+    time, q = ripple_trace(0.2e-12)
+    q = q + 0.004e-12 * time ** 2 / (2 * PERIOD)  # the current grows 0.004 pA a period
+    assert charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD) == pytest.approx(0.2 + 0.004 * 4, abs=1e-3)
+    q = q + 0.004e-12 * time ** 2 / (2 * PERIOD)  # 0.008 pA a period
+    with pytest.raises(charge.MeasurementError):
+        charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD)
+
+
 def test_clock_related_subtracts_stopped():
     assert charge.clock_related_pa(0.52, 0.02) == pytest.approx(0.50)
     assert charge.clock_related_pa(0.02, 0.52) == pytest.approx(-0.50)
@@ -115,3 +140,42 @@ def test_injected_current_is_recovered(tmp_path, stopped, options):
 def test_doubled_injection_reads_double(tmp_path, stopped, options):
     clocked = network_current(tmp_path, "20f", 1, options)
     assert charge.clock_related_pa(clocked, stopped) == pytest.approx(0.02, abs=0.002)
+
+
+def switched_current(tmp_path, step, source):
+    body = (CASES / "switched_capacitor.sp").read_text()
+    title, rest = body.split("\n", 1)
+    rest = rest.replace(".param step=0.3m source=1k", f".param step={step} source={source}")
+    folder = tmp_path / f"switched_{step}_{source}"
+    spice.run(f"{title}\n{spice.typical_header(spice.BENCH)}{rest}", folder)
+    time, q = charge.load_trace(folder / "meter.txt")
+    return charge.settled_pa(time, q[:, 0] * 1e-12, 12.25 * PERIOD, PERIOD)
+
+
+def switched_answer_pa(step, source, hold=2e-12, switched=1e-12, taking=29.252e-6):
+    """f*C*V of the switched capacitor in periodic steady state. The capacitor shares its charge with the
+    hold capacitor when it connects, both recharge through the source while it stays connected, and the
+    hold capacitor alone recharges for the rest of the period. Returns the current for unit IN."""
+    low = 1.0 - step
+    join = np.exp(-taking / (source * (hold + switched)))
+    alone = np.exp(-(PERIOD - taking) / (source * hold))
+    share = hold / (hold + switched)
+    # before = 1 + (end - 1)*alone, end = 1 + (share*before + (1 - share)*low - 1)*join
+    end = (1 + (share * (1 - alone) + (1 - share) * low - 1) * join) / (1 - share * alone * join)
+    return switched * (end - low) / PERIOD * 1e12
+
+
+@pytest.mark.parametrize("source", [1e3, 10e6], ids=["1k", "10meg"])
+def test_switched_capacitor_gives_f_c_v(tmp_path, source):
+    # The difference of the two signs cancels the switches' own charge.
+    step = 0.3e-3
+    up = switched_current(tmp_path, step, source)
+    down = switched_current(tmp_path, -step, source)
+    expected = switched_answer_pa(step, source) - switched_answer_pa(-step, source)
+    assert up - down == pytest.approx(expected, rel=0.005)
+
+
+def test_switched_answer_limits():
+    # a stiff source gives f*C*V exactly; 10 MOhm gives less
+    assert switched_answer_pa(0.3e-3, 1e-3) == pytest.approx(4.8, rel=1e-9)
+    assert 0.8 * 4.8 < switched_answer_pa(0.3e-3, 10e6) < 4.8
