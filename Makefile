@@ -8,7 +8,9 @@ corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim step test pytest sar-bench signoff venv mc layout pex trim model datasheet clean
+SEEDS  ?= 8
+
+.PHONY: sim step test pytest sar-bench signoff venv mc crossings layout pex trim model datasheet clean
 
 sim: venv
 	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
@@ -16,6 +18,16 @@ sim: venv
 # The step recovery is reported and has no row, so signoff run and CI leave it out.
 step: venv
 	signoff sim $(CONFIG) buffer_step --corner ss_cold --out $(BUILD)/signoff/step
+
+# Mismatch samples at tt: the settled error with the null correction at start and end, and the code-16
+# current. Neither bench has a row with samples, so signoff run and CI leave this out.
+mc: venv
+	signoff sim $(CONFIG) buffer_tran untrimmed --corner tt --samples $(SEEDS) --at vin=0.85 --out $(BUILD)/signoff/mc
+	$(PYTHON) -m ourazb.mc $(BUILD)/signoff/mc | tee $(BUILD)/signoff/mc/table.md
+
+# Every development bench of benches/blocks at the crossings of the ranges (ourazb/crossings.py).
+crossings: venv
+	CORES=$(or $(CORES),8) $(PYTHON) -m ourazb.crossings $(BUILD)/crossings
 
 test: venv pytest sar-bench signoff
 
@@ -46,7 +58,7 @@ signoff: venv
 	@cat signoff/pending
 
 # LATER WORK
-mc layout pex trim model datasheet:
+layout pex trim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

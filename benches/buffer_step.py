@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from ourazb import bench
+from ourazb import bench, recovery
 
 LOW, HIGH = 0.2, 1.5
 SETTLE = 12
@@ -25,19 +25,12 @@ def main():
 
     error = nodes["out"] - nodes["in"]
     starts = (np.arange(SETTLE, SETTLE + AFTER) + 0.25) * bench.PERIOD
-    means = []
-    for start in starts:
-        window = (time >= start) & (time < start + bench.PERIOD)
-        means.append(np.trapezoid(error[window], time[window]) / (time[window][-1] - time[window][0]))
-    means = np.array(means)
-    final = means[-1]
-    outside = np.nonzero(np.abs(means - final) > BAND)[0]
-    recovered = (outside[-1] + 1) * bench.PERIOD if len(outside) else 0.0
-    if len(outside) and outside[-1] >= len(means) - 2:
-        raise bench.BenchError("the error is still moving at the end of the run")
+    means = recovery.period_means(time, error, starts, bench.PERIOD)
+    recovered, final, peak = recovery.recovery(means, bench.PERIOD, BAND)
     print(f"error_before_mv = {1e3 * np.interp(starts[0] - 1e-6, time, error):.4f}")
     print(f"error_after_mv = {1e3 * final:.4f}")
     print(f"recovery_us = {recovered * 1e6:.2f}")
+    print(f"peak_error_mv = {1e3 * peak:.4f}")
 
 
 if __name__ == "__main__":

@@ -40,6 +40,8 @@ xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap deci
 .meas tran error_start_mv param='error_start_v*1000'
 .meas tran supply_a avg i(vsupply) from={tstop-2*period} to={tstop}
 .meas tran idd_ma param='-supply_a*1000'
+.meas tran null_start_v find par('v(xdut.nullp)-v(xdut.vref)') at={9*period}
+.meas tran null_start_mv param='null_start_v*1000'
 .meas tran null_v find par('v(xdut.nullp)-v(xdut.vref)') at={tstop}
 .meas tran null_mv param='null_v*1000'
 .end

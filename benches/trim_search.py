@@ -10,48 +10,63 @@ from ourazb import bench, charge, hold, sensor
 LEVELS = (hold.VIN_TRIM, 0.2, 1.5)
 SAVED = ["qm", "xdut.inp", "in", "out"]
 
+# Periods of each normal-mode window, and the periods it waits first. The loop removes about a quarter of
+# an error a period, so after a step of IN it needs about 18 periods before two periods agree within
+# 0.005 pA. CI's time holds SETTLE_STEP at 6, and the bench fails at the first window that has not settled.
+WINDOW = 2
+SETTLE_LINE = 1      # the trim level follows the line at the same IN
+SETTLE_HIGH = 6      # 10 MOhm with about 7 pF on IN is 1.1 periods, and the loop then follows
+SETTLE_STEP = 6
+SETTLE_STOPPED = 2
+
 
 def plan():
-    """The whole run. The transient stops after the line, and the chosen code replaces the placeholder."""
+    """The whole run. The transient stops after the line, and the chosen code replaces the placeholder.
+    Returns the schedule, the hold tests, the capacitance test, the pause, the clocked windows in the order
+    they run and the clock-stopped windows."""
     schedule = bench.Schedule()
     schedule.add("vin", 0, hold.VIN_TRIM)
     schedule.add("source", 0, 0)
     schedule.add("hold", 0, 0)
-    tests, period = hold.add_line(schedule)
+    tests, steps, period = hold.add_line(schedule)
     pause = period + 0.5
 
     # NORMAL MODE
     # The code lands inside ph1 of the first normal period. The trim level comes first, where the line
     # left IN. Each other level is reached through 1 kOhm, and 10 MOhm then takes over at the same level.
+    schedule.add("code", period + 0.9, hold.LINE_CODES[-1])
     period += 1
-    schedule.add("code", period - 0.1, hold.LINE_CODES[-1])
     windows = {}
     for level in LEVELS:
-        schedule.add("vin", period + 0.05, level)
-        schedule.add("source", period + 0.05, 0)
-        windows[(0, level)] = period + 1
-        schedule.add("source", period + 2.05, 1)
-        windows[(1, level)] = period + 4
-        period += 5
+        if level != hold.VIN_TRIM:
+            schedule.add("vin", period + 0.05, level)
+            schedule.add("source", period + 0.05, 0)
+        period += SETTLE_LINE if level == hold.VIN_TRIM else SETTLE_STEP
+        windows[(0, level)] = period
+        period += WINDOW
+        schedule.add("source", period + 0.05, 1)
+        period += SETTLE_HIGH
+        windows[(1, level)] = period
+        period += WINDOW
 
     # CLOCK STOPPED
-    # The last window ends a quarter period into the next period, so the clock runs one period more.
+    # The clock stops low, so the buffer rests in ph2 with ph3: S1 and S2 open, S3 and the dummies closed.
+    # The last clocked window ends a quarter period into the next period, so the clock runs one more.
     period += 1
     schedule.stopped_from = period
     stopped = {}
     for level in LEVELS:
         schedule.add("vin", period + 0.05, level)
         schedule.add("source", period + 0.05, 0)
-        stopped[level] = period + 1
-        period += 2
+        stopped[level] = period + SETTLE_STOPPED
+        period += SETTLE_STOPPED + WINDOW
     schedule.periods = period + 1
-    return schedule, tests, pause, windows, stopped
+    return schedule, tests, steps, pause, windows, stopped
 
 
-def sample_sensor(line, offset):
+def sample_sensor(line, capacitance, offset):
     """The sensor model with this sample's hold capacitance, pedestal and comparator offset."""
-    capacitance = float(np.mean([value[1] for value in line.values()]))
-    pedestal = float(np.mean([value[2] for value in line.values()]))
+    pedestal = float(np.mean([value[1] for value in line.values()]))
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     charge_noise = sensor.charge_noise_v(capacitance, kelvin)
     print(f"hold_capacitance_pf = {capacitance * 1e12:.4f}")
@@ -61,39 +76,56 @@ def sample_sensor(line, offset):
     return sensor.Sensor(capacitance, offset_v=offset, noise_v=float(np.hypot(hold.NOISE_V, charge_noise)), pedestal_v=pedestal)
 
 
+def window_name(source, level):
+    return f"{['1k', '10meg'][source]}_{level:g}v".replace(".", "p")
+
+
+def settled_window(name, time, nodes, first):
+    """Clocked or clock-stopped current of a window, after printing OUT minus IN at its end."""
+    end = (first + WINDOW + 0.25) * bench.PERIOD
+    error = float(np.interp(end, time, nodes["out"] - nodes["in"]))
+    print(f"{name}_error_mv = {error * 1e3:.4f}")
+    return bench.settled_pa(time, nodes["qm"], first)
+
+
 def main():
     inputs = bench.Inputs.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     offset = hold.comparator_offset(inputs)
-    schedule, tests, pause, windows, stopped = plan()
+    schedule, tests, steps, pause, windows, stopped = plan()
     names = bench.vectors(SAVED)
 
     with inputs.session("search", "ourazb trim search", bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)) as run:
         run.command(f"save {names}", f"stop when time > {pause * bench.PERIOD:.9g}", bench.transient(schedule),
                     f"wrdata line.txt {names}")
         time, nodes = bench.traces(inputs.folder, SAVED, "line.txt")
+        capacitance = hold.capacitance(time, nodes, steps)
         line = hold.line_figures(time, nodes, tests)
-        for code, (current, capacitance, _) in line.items():
+        for code, (current, _) in line.items():
             print(f"hold_code{code}_pa = {current:.5f}")
-            print(f"hold_capacitance_code{code}_pf = {capacitance * 1e12:.4f}")
-        probe = sample_sensor(line, offset)
+        probe = sample_sensor(line, capacitance, offset)
         model = sensor.line_through(list(line), [value[0] for value in line.values()])
         code = sensor.search(model, probe, rng=np.random.default_rng(seed))
         print(f"code = {code}")
         print(f"resolution_pa = {sensor.resolution_pa(probe, seed=seed + 1):.3f}")
 
+        # Each window is read as soon as it is simulated, so the first one that has not settled ends the run.
         placeholder = max(period for period, _ in schedule.code)
         schedule.code = [(period, code if period == placeholder else value) for period, value in schedule.code]
-        run.command("delete all", *schedule.alter_code(inputs.vlogic), "resume", f"wrdata normal.txt {names}")
+        run.command("delete all", *schedule.alter_code(inputs.vlogic))
+        measured = {}
+        for key, first in windows.items():
+            run.command(f"stop when time > {(first + WINDOW + 0.5) * bench.PERIOD:.9g}", "resume", "delete all",
+                        f"wrdata normal.txt {names}")
+            time, nodes = bench.traces(inputs.folder, SAVED, "normal.txt")
+            measured[key] = settled_window(f"iin_{window_name(*key)}", time, nodes, first)
+        run.command("resume", f"wrdata normal.txt {names}")
 
     time, nodes = bench.traces(inputs.folder, SAVED, "normal.txt")
-    meter = nodes["qm"]
-    leak = {level: bench.current_pa(time, meter, first, 1) for level, first in stopped.items()}
-    measured = {key: charge.clock_related_pa(bench.current_pa(time, meter, first, 1), leak[key[1]])
-                for key, first in windows.items()}
-    for (source, level), value in sorted(measured.items()):
-        name = f"iin_{['1k', '10meg'][source]}_{level:g}v_pa".replace(".", "p")
-        print(f"{name} = {value:.5f}")
+    leak = {level: settled_window(f"iin_stopped_{window_name(0, level)}", time, nodes, first) for level, first in stopped.items()}
+    for (source, level), value in measured.items():
+        measured[(source, level)] = charge.clock_related_pa(value, leak[level])
+        print(f"iin_{window_name(source, level)}_pa = {measured[(source, level)]:.5f}")
     print(f"iin_abs_max_pa = {abs(charge.worst(measured.values())):.5f}")
     print(f"model_error_pa = {abs(model(code) - measured[(0, hold.VIN_TRIM)]):.5f}")
 

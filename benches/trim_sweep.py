@@ -55,8 +55,7 @@ def main():
 
     # HOLD AGAINST NORMAL
     for code, test in held.items():
-        hold_pa, capacitance, _ = hold.hold_figures(time, nodes, test)
-        print(f"hold_capacitance_code{code}_pf = {capacitance * 1e12:.4f}")
+        hold_pa, _ = hold.hold_figures(time, nodes, test)
         print(f"hold_normal_diff_code{code}_pa = {hold_pa - current[code]:.5f}")
 
 

@@ -12,6 +12,8 @@ COMPARATOR_STEP = 50e-6
 COMPARATOR_COARSE = 250e-6
 COMPARATOR_SPAN = 3e-3
 NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
+STEP_V = 2e-3             # IN step inside a hold for the capacitance test
+CAPACITANCE_RANGE = (1e-12, 15e-12)  # CH is 2 pF; outside this INP is not what was drawn
 
 
 def add_hold_test(schedule, period, code):
@@ -28,10 +30,9 @@ def add_hold_test(schedule, period, code):
 
 
 def hold_figures(time, nodes, test):
-    """Hold-mode current in pA, the capacitance that it discharges, and OUT minus IN at the start of the
-    hold (the pedestal), from the traces qm, xdut.inp, in and out. The current is the extra charge that
-    the resample after the long hold draws over the one after the short hold: the switch charges and the
-    pedestal are the same in both and cancel."""
+    """Hold-mode current in pA and OUT minus IN at the start of the hold (the pedestal), from the traces qm,
+    xdut.inp, in and out. The current is the extra charge that the resample after the long hold draws over
+    the one after the short hold: the switch charges and the pedestal are the same in both and cancel."""
     short, start, end = test
     recharge = [bench.window_charges(time, nodes["qm"], resample, 1)[0] for resample in (short, end)]
     current = (recharge[1] - recharge[0]) / ((LONG - SHORT) * bench.PERIOD)
@@ -42,21 +43,47 @@ def hold_figures(time, nodes, test):
         raise charge.MeasurementError("INP did not move in hold")
     first = (start + 1.25) * bench.PERIOD
     pedestal = np.interp(first, time, nodes["out"] - nodes["in"]) - drift * (first - (start + 0.72) * bench.PERIOD)
-    return current * 1e12, -current / drift, pedestal
+    return current * 1e12, pedestal
+
+
+def add_capacitance_test(schedule, period, level):
+    """Two one-period holds. IN steps up by STEP_V inside the first and back inside the second, so the
+    resample after the first draws C*STEP_V more than a plain one and the resample after the second as
+    much less. Returns the two resample periods and the next free period."""
+    schedule.add("hold", period, 1)
+    # HOLD is retimed to mid ph2, so the hold runs from about 0.72 to 1.72 periods after it is asked for.
+    schedule.add("vin", period + 0.9, level + STEP_V)
+    schedule.add("hold", period + 1, 0)
+    schedule.add("hold", period + 2, 1)
+    schedule.add("vin", period + 2.9, level)
+    schedule.add("hold", period + 3, 0)
+    return (period + 1, period + 3), period + 4
+
+
+def capacitance(time, nodes, test):
+    """INP's capacitance in hold from the two resample charges of the capacitance test. Leakage, switch
+    charge and pedestal are the same in both resamples and cancel."""
+    up, down = (bench.window_charges(time, nodes["qm"], resample, 1)[0] for resample in test)
+    value = (up - down) / (2 * STEP_V)
+    low, high = CAPACITANCE_RANGE
+    if not low <= value <= high:
+        raise charge.MeasurementError(f"INP's hold capacitance reads {value * 1e12:.3f} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
+    return float(value)
 
 
 def add_line(schedule):
-    """Hold tests at each line code after SETTLE periods at code 16. Returns the tests by code and the next
-    free period."""
+    """After SETTLE periods at code 16, the capacitance test and then the hold tests at each line code.
+    Returns the tests by code, the capacitance test and the next free period."""
     schedule.add("code", 0, 16)
-    period, tests = SETTLE, {}
+    steps, period = add_capacitance_test(schedule, SETTLE, VIN_TRIM)
+    tests = {}
     for code in LINE_CODES:
         tests[code], period = add_hold_test(schedule, period, code)
-    return tests, period
+    return tests, steps, period
 
 
 def line_figures(time, nodes, tests):
-    """Hold-mode current, recharged capacitance and pedestal at each line code."""
+    """Hold-mode current and pedestal at each line code."""
     return {code: hold_figures(time, nodes, test) for code, test in tests.items()}
 
 

@@ -5,6 +5,8 @@ module trim_sar_tb;
 
     localparam real PERIOD_NS = 62500.0;
     localparam real HOLD_F    = 2.5e-12;  // CH plus INP parasitics
+    localparam int  SAMPLE_PERIODS = 8;
+    localparam int  WINDOW_PERIODS = 512;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -37,7 +39,7 @@ module trim_sar_tb;
         if (strobe) decision <= ((swap ? -drift_v : drift_v) + offset_v) > 0.0;
     end
 
-    trim_sar dut (.*);
+    trim_sar #(.SAMPLE_PERIODS(SAMPLE_PERIODS), .WINDOW_PERIODS(WINDOW_PERIODS)) dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -47,7 +49,7 @@ module trim_sar_tb;
         real drift;
         logic first, second;
         for (int index = 4; index >= 0; index--) begin
-            drift = -current_pa(trial) * 1e-12 * PERIOD_NS * 1e-9 / HOLD_F * 503.0;
+            drift = -current_pa(trial) * 1e-12 * PERIOD_NS * 1e-9 / HOLD_F * (WINDOW_PERIODS - SAMPLE_PERIODS - 1);
             first = (drift + offset_v) > 0.0;
             second = (-drift + offset_v) > 0.0;
             if (!first && second) trial[index] = 1'b0;

@@ -7,6 +7,51 @@ from ourazb.charge import MeasurementError
 T = bench.PERIOD
 
 
+def capacitance_traces(capacitance, current_pa=0.3, switch_charge=-40e-15):
+    """Meter of a capacitance test at period 10: each resample draws the switch charge and the hold's
+    leakage, plus C*STEP_V after the step up and minus it after the step back."""
+    schedule = bench.Schedule()
+    test, _ = hold.add_capacitance_test(schedule, 10, 0.85)
+    time = np.linspace(0, (test[1] + 2) * T, 100001)
+    meter = np.zeros_like(time)
+    for resample, sign in zip(test, (1, -1)):
+        step = switch_charge + current_pa * 1e-12 * T + sign * capacitance * hold.STEP_V
+        meter += (time > (resample + 0.72) * T) * step
+    return time, {"qm": meter * 1e12}, test
+
+
+@pytest.mark.parametrize("current_pa", [0.4, -1.3])
+@pytest.mark.parametrize("capacitance", [2.5e-12, 5.0e-12])
+def test_capacitance_of_a_known_hold(capacitance, current_pa):
+    time, nodes, test = capacitance_traces(capacitance, current_pa)
+    assert hold.capacitance(time, nodes, test) == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_capacitance_steps_lie_inside_the_holds():
+    schedule = bench.Schedule()
+    test, after = hold.add_capacitance_test(schedule, 10, 0.85)
+    holds = sorted(schedule.hold)
+    steps = sorted(schedule.vin)
+    assert test == (11, 13) and after == 14
+    assert steps == [(10.9, 0.85 + hold.STEP_V), (12.9, 0.85)]
+    # the retimed hold starts about 0.47 periods after it is asked for and ends as late after release
+    for (start, level), (end, _), (step, _) in zip(holds[0::2], holds[1::2], steps):
+        assert level == 1 and start + 0.5 < step < end + 0.45
+
+
+def test_swapped_resamples_fail():
+    time, nodes, test = capacitance_traces(2.5e-12)
+    with pytest.raises(MeasurementError):
+        hold.capacitance(time, nodes, test[::-1])
+
+
+@pytest.mark.parametrize("capacitance", [0.2e-12, 40e-12])
+def test_implausible_capacitance_fails(capacitance):
+    time, nodes, test = capacitance_traces(capacitance)
+    with pytest.raises(MeasurementError):
+        hold.capacitance(time, nodes, test)
+
+
 def traces(current_pa, capacitance=2.5e-12, switch_charge=-40e-15, pedestal=0.3e-3):
     """Meter, INP, IN and OUT of one hold test at period 10, with the resample charges a hold makes."""
     schedule = bench.Schedule()
@@ -25,11 +70,10 @@ def traces(current_pa, capacitance=2.5e-12, switch_charge=-40e-15, pedestal=0.3e
 
 
 @pytest.mark.parametrize("current_pa", [0.4, -1.3])
-def test_current_capacitance_and_pedestal(current_pa):
+def test_current_and_pedestal(current_pa):
     time, nodes, test = traces(current_pa)
-    found, capacitance, pedestal = hold.hold_figures(time, nodes, test)
+    found, pedestal = hold.hold_figures(time, nodes, test)
     assert found == pytest.approx(current_pa, rel=1e-3)
-    assert capacitance == pytest.approx(2.5e-12, rel=1e-3)
     assert pedestal == pytest.approx(0.3e-3, abs=1e-6)
 
 

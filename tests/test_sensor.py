@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -59,3 +62,12 @@ def test_charge_noise_known_value():
     assert sensor.charge_noise_v(2e-12, 300.0) == pytest.approx(0.3609e-3, rel=1e-3)
     assert sensor.charge_noise_v(4e-12, 300.0) == pytest.approx(0.3609e-3 / 2, rel=1e-3)
     assert sensor.charge_noise_v(2e-12, 300.0, node_f=1e-12) == pytest.approx(2 * 0.3609e-3, rel=1e-3)
+
+
+def test_window_matches_the_trim_logic():
+    # the model's hold time is the logic's window less its sample periods and the strobe count
+    text = (Path(__file__).parent.parent / "rtl" / "trim_sar.sv").read_text()
+    parameters = dict(re.findall(r"parameter int (\w+) = (\d+)", text))
+    assert int(parameters["WINDOW_PERIODS"]) == sensor.WINDOW_PERIODS
+    assert int(parameters["SAMPLE_PERIODS"]) == sensor.SAMPLE_PERIODS
+    assert sensor.HOLD_PERIODS == 503

@@ -97,6 +97,29 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   -27 to -59 pA at code 31 and a recharged capacitance of -39 to -60 pF there. The clock now runs one
   period past the last window, and the plan tests check it. The next CI run gave a difference of 0.03
   to 0.16 pA and 4.0 to 4.4 pF at code 31.
+- The switched-capacitor known answer (a 1 pF capacitor moved between IN and IN minus 0.3 mV by two HV
+  NMOS, `tests/cases/switched_capacitor.sp`) read consecutive periods 0.05 to 0.1 pA apart at the
+  benches' tolerances with `tran 5n`, whose 5 ns step cap adds a truncation error at every step. With
+  `tran 0.5u`, as the benches run, consecutive periods agree within 0.0001 pA, and the difference of the
+  two signs reads 9.620 pA against 9.600 pA from 1 kOhm and 8.347 pA against 8.333 pA from 10 MOhm.
+- The trim search divided each code's hold current by INP's drift over one or two held periods (about
+  15 uV at 1 pA). In a CI run that gave 2.7 to 7.3 pF at code 0, 4.1 to 4.5 pF at code 31 and -15.8 to
+  +22.5 pF at code 16, where the current is near zero. Two samples got a negative mean and their searches
+  ran to code 31 and code 0. The capacitance now comes from two one-period holds: IN steps up by 2 mV
+  inside the first and back inside the second, and the two resamples differ by 2 C times 2 mV. The bench
+  fails outside 1 to 15 pF.
+- Each input-current window was one period, often one period after a step of IN, while the loop removes
+  about a quarter of an error a period and the current moves by about 4 pA per mV of OUT minus IN. In the
+  CI traces OUT minus IN was 0.35 mV after a 0.65 V step and 0.7 to 0.8 mV after a 1.3 V step, falling by
+  0.75 a period, so two periods agree within 0.005 pA only about 18 periods after a step. Every window
+  is now two periods that must agree within 0.005 pA, or the bench fails, and the trim search prints OUT
+  minus IN at each window. At 25 to 30 CPU seconds a clocked period, 18 periods after each of the two
+  steps do not fit CI's hour, so the trim search waits six periods and fails at the first window that
+  has not settled. The loop's settling after a step has to be made faster first (see the step kick in
+  the design review).
+- We tried trtol=30 in place of the default to cut the cost of a period. A 22-period whole-buffer run
+  went from 513 to 358 CPU s (59,702 to 36,441 time points), but per-period currents moved by up to
+  0.0075 pA, more than the 0.005 pA agreement, so the default stays.
 - The hold-mode current was first taken as the drift of INP times the charge of the next resample over
   the INP step. With a drift of microvolts the resample's own switch charge dominated and gave 6 nF. IN
   now moves by 10 mV before the resample, so the resample charge measures the capacitance.
