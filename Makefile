@@ -22,7 +22,7 @@ step: venv
 # Mismatch samples at tt: the settled error with the null correction at start and end, and the code-16
 # current. Neither bench has a row with samples, so signoff run and CI leave this out.
 mc: venv
-	signoff sim $(CONFIG) buffer_tran untrimmed --corner tt --samples $(SEEDS) --at vin=0.85 --out $(BUILD)/signoff/mc
+	signoff sim $(CONFIG) buffer_tran untrimmed --corner tt --samples $(SEEDS) --at vin=0.85 -j $(or $(CORES),8) --out $(BUILD)/signoff/mc
 	$(PYTHON) -m ourazb.mc $(BUILD)/signoff/mc | tee $(BUILD)/signoff/mc/table.md
 
 # Every development bench of benches/blocks at the crossings of the ranges (ourazb/crossings.py).
