@@ -20,8 +20,8 @@ Xseen_down seen vss cap_cmim w=3.65u l=3.65u ; 20 fF, holds seen at vss during t
 Xplate_a_n1 plate_a ph3 vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the 240 fF boot plate down in well under 1 ns
 Xplate_a_n2 plate_a hold vss vss sg13_hv_nmos w=4u l=0.5u ; as plate_a_n1
 Xplate_a_n3 plate_a seenb vss vss sg13_hv_nmos w=2u l=0.5u ; start-up only
-Xplate_a_p3 plate_a_m2 seenb vdd vdd sg13_hv_pmos w=24u l=0.5u ; three-stack lifts the boot plate in about 1 ns
-Xplate_a_p2 plate_a_m1 hold plate_a_m2 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack lifts the boot plate in about 1 ns
+Xplate_a_p3 plate_a_m2 hold vdd vdd sg13_hv_pmos w=24u l=0.5u ; three-stack, hold at the vdd end spreads its turn-off kick over both middle nodes
+Xplate_a_p2 plate_a_m1 seenb plate_a_m2 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack lifts the boot plate in about 1 ns
 Xplate_a_p1 plate_a ph3 plate_a_m1 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack, the switching input next to the output
 Xreset_a_ph3 ph3 plate_a reset_a vdd sg13_hv_pmos w=1u l=0.5u ; passes ph3 while the plate is low
 Xreset_a_clamp reset_a plate_a vss vss sg13_hv_nmos w=1u l=0.5u ; holds the reset switch off while lifted
@@ -33,18 +33,21 @@ Xpark_a gate_a vss cap_cmim w=11.4u l=11.4u ; 195 fF, lift ratio about 0.48
 * Conduct while ph2 is high and out of hold. Into hold the sw2_b plate falls with hold and the sw1_b plate
 * about 6 ns later through the RC, so the large sw1_b dumps its charge on a middle node already cut off
 * from CH. Both reset lines follow ph2b and are clamped while either plate is up.
-Xph2b_n ph2b ph2 vss vss sg13_hv_nmos w=2u l=0.5u ; drives the two plate gates in about 1 ns
+* hold and hold_late gate the vdd ends of the pull-ups, where their channels stay at vdd. Next to the plate, the
+* hold_late device kicked its 100 kOhm node from -0.73 to +0.60 V at every ph2 edge, and in hold plate_b2_m was
+* lifted above vdd each time the ph2b device above it turned off.
+Xph2b_n ph2b ph2 vss vss sg13_hv_nmos w=6u l=0.5u ; holds ph2b near vss while both plates fall into hold under its pull-ups
 Xph2b_p ph2b ph2 vdd vdd sg13_hv_pmos w=6u l=0.5u ; drives the two plate gates in about 1 ns
 Xhold_filter hold hold_late vss rppd w=0.5u l=190u ; 100 kOhm, with the cap about 6 ns to the nor trip
 Xhold_delay_cap hold_late vss cap_cmim w=8.2u l=8.2u ; 100 fF
 Xplate_b2_n1 plate_b2 ph2b vss vss sg13_hv_nmos w=3u l=0.5u ; 60 fF plate down in about 0.3 ns
-Xplate_b2_n2 plate_b2 hold vss vss sg13_hv_nmos w=6u l=0.5u ; opens sw2_b first into hold, the sampling edge, 60 fF plate in 0.2 ns
-Xplate_b2_p2 plate_b2_m ph2b vdd vdd sg13_hv_pmos w=12u l=0.5u ; two-stack, 60 fF plate up in under 1 ns
-Xplate_b2_p1 plate_b2 hold plate_b2_m vdd sg13_hv_pmos w=12u l=0.5u ; two-stack, 60 fF plate up in under 1 ns
+Xplate_b2_n2 plate_b2 hold vss vss sg13_hv_nmos w=9u l=0.5u ; opens sw2_b first into hold, the sampling edge, 60 fF plate and plate_b2_m in 0.2 ns
+Xplate_b2_p2 plate_b2_m hold vdd vdd sg13_hv_pmos w=12u l=0.5u ; two-stack, 60 fF plate up in under 1 ns
+Xplate_b2_p1 plate_b2 ph2b plate_b2_m vdd sg13_hv_pmos w=12u l=0.5u ; two-stack, the switching input next to the output
 Xplate_b1_n1 plate_b1 ph2b vss vss sg13_hv_nmos w=4u l=0.5u ; 240 fF plate down in under 1 ns
 Xplate_b1_n2 plate_b1 hold_late vss vss sg13_hv_nmos w=4u l=0.5u ; opens sw1_b after sw2_b
-Xplate_b1_p2 plate_b1_m ph2b vdd vdd sg13_hv_pmos w=20u l=0.5u ; two-stack, 240 fF plate up in about 1 ns
-Xplate_b1_p1 plate_b1 hold_late plate_b1_m vdd sg13_hv_pmos w=20u l=0.5u ; two-stack, 240 fF plate up in about 1 ns
+Xplate_b1_p2 plate_b1_m hold_late vdd vdd sg13_hv_pmos w=20u l=0.5u ; two-stack, 240 fF plate up in about 1 ns
+Xplate_b1_p1 plate_b1 ph2b plate_b1_m vdd sg13_hv_pmos w=20u l=0.5u ; two-stack, the switching input next to the output
 Xreset_b_p1 ph2b plate_b1 reset_b_m vdd sg13_hv_pmos w=1u l=0.5u ; passes ph2b while both plates are low
 Xreset_b_p2 reset_b_m plate_b2 reset_b vdd sg13_hv_pmos w=1u l=0.5u ; passes ph2b while both plates are low
 Xreset_b_c1 reset_b plate_b1 vss vss sg13_hv_nmos w=1u l=0.5u ; holds both reset switches off while lifted

@@ -35,7 +35,9 @@ def figures(log):
 def sample_figures(folder, bench, corner="tt"):
     """Figures of each sample of one bench, by sample number. A sample whose log is missing or lacks a
     column gets the reason in place of its figures."""
-    runs = sorted(Path(folder, "spec", bench).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    pattern = re.compile(rf"^{corner}(_.+)?_sample_(\d+)$")
+    runs = sorted((path for path in Path(folder, "spec", bench).glob(f"{corner}*") if pattern.match(path.name)),
+                  key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not runs:
         raise TableError(f"{folder}: no samples of {bench}")
     table = {}

@@ -4,7 +4,8 @@ from ourazb import mc
 
 
 def write(folder, bench, sample, text, name="run.log"):
-    run = folder / "spec" / bench / f"tt_sample_{sample}"
+    # signoff names a run with a swept parameter after it as well
+    run = folder / "spec" / bench / (f"tt_vin_0.85_sample_{sample}" if bench == "buffer_tran" else f"tt_sample_{sample}")
     run.mkdir(parents=True, exist_ok=True)
     (run / name).write_text(text)
 
@@ -17,6 +18,12 @@ def test_table_of_known_samples(tmp_path):
     table = mc.markdown(tmp_path).splitlines()
     assert table[2] == "| 1 | 3.5000 | -120.0000 | 0.0120 | -141.2000 | 0.0741 |"
     assert table[3] == "| 2 | -1.2500 | 40.0000 | 0.0200 | 55.5000 | -0.2000 |"
+
+
+def test_nominal_run_is_not_a_sample(tmp_path):
+    write(tmp_path, "untrimmed", 1, "iin_code16_pa = 1\n", "command.log")
+    (tmp_path / "spec" / "untrimmed" / "tt").mkdir()
+    assert list(mc.sample_figures(tmp_path, "untrimmed")) == [1]
 
 
 def test_samples_sort_by_number(tmp_path):

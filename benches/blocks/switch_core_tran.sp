@@ -71,10 +71,65 @@ let period = 62.5e-6
 let first = 1e-6 + 2.75*period
 let last = first + 2*period
 let stop = last + 0.1*period
-set logic_nodes = ( xcore.clock1 xcore.clock2 xcore.clock3 xcore.clock1_inverted xcore.clock2_inverted xcore.clock3_inverted xcore.xdriver1.reset xcore.xdriver2.reset xcore.xdriver3.reset xcore.xdriver_dummy1.reset xcore.xdriver_dummy2.reset xcore.plate1_4 xcore.plate1_3 xcore.plate1_2 xcore.plate1_1 xcore.plate1_0 xcore.plate2_4 xcore.plate2_3 xcore.plate2_2 xcore.plate2_1 xcore.plate2_0 xcore.load4 xcore.load0 )
 set gate_nodes = ( xcore.gate1 xcore.gate2 xcore.gate3 xcore.gate_dummy1 xcore.gate_dummy2 )
-save v(vdd) i(vsrc) v(charge) v(inp) v(out) v(a) v(b)
-foreach node $logic_nodes $gate_nodes
+
+* terminal pairs of every MOS and MIM device, vss as ground
+set pairs = ( )
+set pairs = ( $pairs a b a ground a inp a xcore.gate1 a xcore.gate3 a xcore.gate_dummy1 )
+set pairs = ( $pairs b ground b out b xcore.gate2 b xcore.gate3 b xcore.gate_dummy2 code0 ground )
+set pairs = ( $pairs code0 vdd code0 xcore.plate2_0 code0 xcore.xbit2_gate0.middle code1 ground code1 vdd code1 xcore.plate2_1 )
+set pairs = ( $pairs code1 xcore.xbit2_gate1.middle code2 ground code2 vdd code2 xcore.plate2_2 code2 xcore.xbit2_gate2.middle code3 ground )
+set pairs = ( $pairs code3 vdd code3 xcore.plate2_3 code3 xcore.xbit2_gate3.middle code4 ground code4 vdd code4 xcore.plate2_4 )
+set pairs = ( $pairs code4 xcore.xbit2_gate4.middle codeb0 ground codeb0 vdd codeb0 xcore.plate1_0 codeb0 xcore.xbit1_gate0.middle codeb1 ground )
+set pairs = ( $pairs codeb1 vdd codeb1 xcore.plate1_1 codeb1 xcore.xbit1_gate1.middle codeb2 ground codeb2 vdd codeb2 xcore.plate1_2 )
+set pairs = ( $pairs codeb2 xcore.xbit1_gate2.middle codeb3 ground codeb3 vdd codeb3 xcore.plate1_3 codeb3 xcore.xbit1_gate3.middle codeb4 ground )
+set pairs = ( $pairs codeb4 vdd codeb4 xcore.plate1_4 codeb4 xcore.xbit1_gate4.middle ground inp ground out ground ph1 )
+set pairs = ( $pairs ground ph2 ground ph3 ground vdd ground xcore.clock1 ground xcore.clock1_inverted ground xcore.clock2 )
+set pairs = ( $pairs ground xcore.clock2_inverted ground xcore.clock3 ground xcore.clock3_inverted ground xcore.gate1 ground xcore.gate2 ground xcore.gate3 )
+set pairs = ( $pairs ground xcore.gate_dummy1 ground xcore.gate_dummy2 ground xcore.load0 ground xcore.load1 ground xcore.load2 ground xcore.load3 )
+set pairs = ( $pairs ground xcore.load4 ground xcore.load_idle0 ground xcore.load_idle1 ground xcore.load_idle2 ground xcore.load_idle3 ground xcore.load_idle4 )
+set pairs = ( $pairs ground xcore.ph1_inverted ground xcore.ph1_local ground xcore.ph2_inverted ground xcore.ph2_local ground xcore.ph3_inverted ground xcore.ph3_local )
+set pairs = ( $pairs ground xcore.plate1_0 ground xcore.plate1_1 ground xcore.plate1_2 ground xcore.plate1_3 ground xcore.plate1_4 ground xcore.plate2_0 )
+set pairs = ( $pairs ground xcore.plate2_1 ground xcore.plate2_2 ground xcore.plate2_3 ground xcore.plate2_4 ground xcore.xdriver1.reset ground xcore.xdriver2.reset )
+set pairs = ( $pairs ground xcore.xdriver3.reset ground xcore.xdriver_dummy1.reset ground xcore.xdriver_dummy2.reset ground xcore.xload_gate0.middle ground xcore.xload_gate1.middle ground xcore.xload_gate2.middle )
+set pairs = ( $pairs ground xcore.xload_gate3.middle ground xcore.xload_gate4.middle inp xcore.gate1 out xcore.gate1 out xcore.gate2 out xcore.gate3 )
+set pairs = ( $pairs out xcore.gate_dummy1 out xcore.gate_dummy2 out xcore.xdriver1.reset out xcore.xdriver2.reset out xcore.xdriver3.reset out xcore.xdriver_dummy1.reset )
+set pairs = ( $pairs out xcore.xdriver_dummy2.reset ph1 vdd ph1 xcore.ph1_inverted ph2 vdd ph2 xcore.ph2_inverted ph3 vdd )
+set pairs = ( $pairs ph3 xcore.ph3_inverted vdd xcore.clock1 vdd xcore.clock1_inverted vdd xcore.clock2 vdd xcore.clock2_inverted vdd xcore.clock3 )
+set pairs = ( $pairs vdd xcore.clock3_inverted vdd xcore.load0 vdd xcore.load1 vdd xcore.load2 vdd xcore.load3 vdd xcore.load4 )
+set pairs = ( $pairs vdd xcore.load_idle0 vdd xcore.load_idle1 vdd xcore.load_idle2 vdd xcore.load_idle3 vdd xcore.load_idle4 vdd xcore.ph1_inverted )
+set pairs = ( $pairs vdd xcore.ph1_local vdd xcore.ph2_inverted vdd xcore.ph2_local vdd xcore.ph3_inverted vdd xcore.ph3_local vdd xcore.plate1_0 )
+set pairs = ( $pairs vdd xcore.plate1_1 vdd xcore.plate1_2 vdd xcore.plate1_3 vdd xcore.plate1_4 vdd xcore.plate2_0 vdd xcore.plate2_1 )
+set pairs = ( $pairs vdd xcore.plate2_2 vdd xcore.plate2_3 vdd xcore.plate2_4 vdd xcore.xbit1_gate0.middle vdd xcore.xbit1_gate1.middle vdd xcore.xbit1_gate2.middle )
+set pairs = ( $pairs vdd xcore.xbit1_gate3.middle vdd xcore.xbit1_gate4.middle vdd xcore.xbit2_gate0.middle vdd xcore.xbit2_gate1.middle vdd xcore.xbit2_gate2.middle vdd xcore.xbit2_gate3.middle )
+set pairs = ( $pairs vdd xcore.xbit2_gate4.middle vdd xcore.xdriver1.reset vdd xcore.xdriver1.xreset_gate.middle vdd xcore.xdriver2.reset vdd xcore.xdriver2.xreset_gate.middle vdd xcore.xdriver3.reset )
+set pairs = ( $pairs vdd xcore.xdriver3.xreset_gate.middle vdd xcore.xdriver_dummy1.reset vdd xcore.xdriver_dummy1.xreset_gate.middle vdd xcore.xdriver_dummy2.reset vdd xcore.xdriver_dummy2.xreset_gate.middle vdd xcore.xload_gate0.middle )
+set pairs = ( $pairs vdd xcore.xload_gate1.middle vdd xcore.xload_gate2.middle vdd xcore.xload_gate3.middle vdd xcore.xload_gate4.middle vdd xcore.xload_idle0.middle vdd xcore.xload_idle1.middle )
+set pairs = ( $pairs vdd xcore.xload_idle2.middle vdd xcore.xload_idle3.middle vdd xcore.xload_idle4.middle xcore.clock1 xcore.clock1_inverted xcore.clock1 xcore.gate1 xcore.clock1 xcore.gate2 )
+set pairs = ( $pairs xcore.clock1 xcore.xdriver1.reset xcore.clock1 xcore.xdriver1.xreset_gate.middle xcore.clock1 xcore.xdriver2.reset xcore.clock1 xcore.xdriver2.xreset_gate.middle xcore.clock1_inverted xcore.load0 xcore.clock1_inverted xcore.load1 )
+set pairs = ( $pairs xcore.clock1_inverted xcore.load2 xcore.clock1_inverted xcore.load3 xcore.clock1_inverted xcore.load4 xcore.clock1_inverted xcore.load_idle0 xcore.clock1_inverted xcore.load_idle1 xcore.clock1_inverted xcore.load_idle2 )
+set pairs = ( $pairs xcore.clock1_inverted xcore.load_idle3 xcore.clock1_inverted xcore.load_idle4 xcore.clock1_inverted xcore.ph1_local xcore.clock1_inverted xcore.xload_gate0.middle xcore.clock1_inverted xcore.xload_gate1.middle xcore.clock1_inverted xcore.xload_gate2.middle )
+set pairs = ( $pairs xcore.clock1_inverted xcore.xload_gate3.middle xcore.clock1_inverted xcore.xload_gate4.middle xcore.clock1_inverted xcore.xload_idle0.middle xcore.clock1_inverted xcore.xload_idle1.middle xcore.clock1_inverted xcore.xload_idle2.middle xcore.clock1_inverted xcore.xload_idle3.middle )
+set pairs = ( $pairs xcore.clock1_inverted xcore.xload_idle4.middle xcore.clock2 xcore.clock2_inverted xcore.clock2 xcore.gate_dummy1 xcore.clock2 xcore.gate_dummy2 xcore.clock2 xcore.xdriver_dummy1.reset xcore.clock2 xcore.xdriver_dummy1.xreset_gate.middle )
+set pairs = ( $pairs xcore.clock2 xcore.xdriver_dummy2.reset xcore.clock2 xcore.xdriver_dummy2.xreset_gate.middle xcore.clock2_inverted xcore.ph2_local xcore.clock2_inverted xcore.plate1_0 xcore.clock2_inverted xcore.plate1_1 xcore.clock2_inverted xcore.plate1_2 )
+set pairs = ( $pairs xcore.clock2_inverted xcore.plate1_3 xcore.clock2_inverted xcore.plate1_4 xcore.clock2_inverted xcore.plate2_0 xcore.clock2_inverted xcore.plate2_1 xcore.clock2_inverted xcore.plate2_2 xcore.clock2_inverted xcore.plate2_3 )
+set pairs = ( $pairs xcore.clock2_inverted xcore.plate2_4 xcore.clock2_inverted xcore.xbit1_gate0.middle xcore.clock2_inverted xcore.xbit1_gate1.middle xcore.clock2_inverted xcore.xbit1_gate2.middle xcore.clock2_inverted xcore.xbit1_gate3.middle xcore.clock2_inverted xcore.xbit1_gate4.middle )
+set pairs = ( $pairs xcore.clock2_inverted xcore.xbit2_gate0.middle xcore.clock2_inverted xcore.xbit2_gate1.middle xcore.clock2_inverted xcore.xbit2_gate2.middle xcore.clock2_inverted xcore.xbit2_gate3.middle xcore.clock2_inverted xcore.xbit2_gate4.middle xcore.clock3 xcore.clock3_inverted )
+set pairs = ( $pairs xcore.clock3 xcore.gate3 xcore.clock3 xcore.xdriver3.reset xcore.clock3 xcore.xdriver3.xreset_gate.middle xcore.clock3_inverted xcore.ph3_local xcore.gate1 xcore.xdriver1.reset xcore.gate2 xcore.xdriver2.reset )
+set pairs = ( $pairs xcore.gate3 xcore.xdriver3.reset xcore.gate_dummy1 xcore.plate1_0 xcore.gate_dummy1 xcore.plate1_1 xcore.gate_dummy1 xcore.plate1_2 xcore.gate_dummy1 xcore.plate1_3 xcore.gate_dummy1 xcore.plate1_4 )
+set pairs = ( $pairs xcore.gate_dummy1 xcore.xdriver_dummy1.reset xcore.gate_dummy2 xcore.plate2_0 xcore.gate_dummy2 xcore.plate2_1 xcore.gate_dummy2 xcore.plate2_2 xcore.gate_dummy2 xcore.plate2_3 xcore.gate_dummy2 xcore.plate2_4 )
+set pairs = ( $pairs xcore.gate_dummy2 xcore.xdriver_dummy2.reset xcore.load0 xcore.xload_gate0.middle xcore.load1 xcore.xload_gate1.middle xcore.load2 xcore.xload_gate2.middle xcore.load3 xcore.xload_gate3.middle xcore.load4 xcore.xload_gate4.middle )
+set pairs = ( $pairs xcore.load_idle0 xcore.xload_idle0.middle xcore.load_idle1 xcore.xload_idle1.middle xcore.load_idle2 xcore.xload_idle2.middle xcore.load_idle3 xcore.xload_idle3.middle xcore.load_idle4 xcore.xload_idle4.middle xcore.ph1_inverted xcore.ph1_local )
+set pairs = ( $pairs xcore.ph1_local xcore.xdriver1.reset xcore.ph1_local xcore.xdriver1.xreset_gate.middle xcore.ph1_local xcore.xdriver2.reset xcore.ph1_local xcore.xdriver2.xreset_gate.middle xcore.ph2_inverted xcore.ph2_local xcore.ph2_local xcore.xdriver_dummy1.reset )
+set pairs = ( $pairs xcore.ph2_local xcore.xdriver_dummy1.xreset_gate.middle xcore.ph2_local xcore.xdriver_dummy2.reset xcore.ph2_local xcore.xdriver_dummy2.xreset_gate.middle xcore.ph3_inverted xcore.ph3_local xcore.ph3_local xcore.xdriver3.reset xcore.ph3_local xcore.xdriver3.xreset_gate.middle )
+set pairs = ( $pairs xcore.plate1_0 xcore.xbit1_gate0.middle xcore.plate1_1 xcore.xbit1_gate1.middle xcore.plate1_2 xcore.xbit1_gate2.middle xcore.plate1_3 xcore.xbit1_gate3.middle xcore.plate1_4 xcore.xbit1_gate4.middle xcore.plate2_0 xcore.xbit2_gate0.middle )
+set pairs = ( $pairs xcore.plate2_1 xcore.xbit2_gate1.middle xcore.plate2_2 xcore.xbit2_gate2.middle xcore.plate2_3 xcore.xbit2_gate3.middle xcore.plate2_4 xcore.xbit2_gate4.middle xcore.xdriver1.reset xcore.xdriver1.xreset_gate.middle xcore.xdriver2.reset xcore.xdriver2.xreset_gate.middle )
+set pairs = ( $pairs xcore.xdriver3.reset xcore.xdriver3.xreset_gate.middle xcore.xdriver_dummy1.reset xcore.xdriver_dummy1.xreset_gate.middle xcore.xdriver_dummy2.reset xcore.xdriver_dummy2.xreset_gate.middle )
+
+* saved nodes
+save v(vdd) i(vsrc) v(charge) v(inp) v(out) v(a) v(b) v(ph1) v(ph2) v(ph3)
+save v(code4) v(code3) v(code2) v(code1) v(code0) v(codeb4) v(codeb3) v(codeb2) v(codeb1) v(codeb0)
+foreach node xcore.clock1 xcore.clock1_inverted xcore.clock2 xcore.clock2_inverted xcore.clock3 xcore.clock3_inverted xcore.gate1 xcore.gate2 xcore.gate3 xcore.gate_dummy1 xcore.gate_dummy2 xcore.load0 xcore.load1 xcore.load2 xcore.load3 xcore.load4 xcore.load_idle0 xcore.load_idle1 xcore.load_idle2 xcore.load_idle3 xcore.load_idle4 xcore.ph1_inverted xcore.ph1_local xcore.ph2_inverted xcore.ph2_local xcore.ph3_inverted xcore.ph3_local xcore.plate1_0 xcore.plate1_1 xcore.plate1_2 xcore.plate1_3 xcore.plate1_4 xcore.plate2_0 xcore.plate2_1 xcore.plate2_2 xcore.plate2_3 xcore.plate2_4 xcore.xbit1_gate0.middle xcore.xbit1_gate1.middle xcore.xbit1_gate2.middle xcore.xbit1_gate3.middle xcore.xbit1_gate4.middle xcore.xbit2_gate0.middle xcore.xbit2_gate1.middle xcore.xbit2_gate2.middle xcore.xbit2_gate3.middle xcore.xbit2_gate4.middle xcore.xdriver1.reset xcore.xdriver1.xreset_gate.middle xcore.xdriver2.reset xcore.xdriver2.xreset_gate.middle xcore.xdriver3.reset xcore.xdriver3.xreset_gate.middle xcore.xdriver_dummy1.reset xcore.xdriver_dummy1.xreset_gate.middle xcore.xdriver_dummy2.reset xcore.xdriver_dummy2.xreset_gate.middle xcore.xload_gate0.middle xcore.xload_gate1.middle xcore.xload_gate2.middle xcore.xload_gate3.middle xcore.xload_gate4.middle xcore.xload_idle0.middle xcore.xload_idle1.middle xcore.xload_idle2.middle xcore.xload_idle3.middle xcore.xload_idle4.middle
   save v($node)
 end
 tran 50n $&stop
@@ -87,49 +142,57 @@ set charge_step = "$&charge_step"
 set window = "$&window"
 
 * largest terminal pair
-* Boosted gates are checked against every node they face: vss, their reset
-* gate, clock line and DAC plates; logic nodes against both rails.
-let boosted = 0
+* Boosted gates against the nodes they face (vss, their reset gate, clock
+* line and DAC plates), then every terminal pair of the core's devices.
+let gate_peak_v = 0
 foreach node $gate_nodes
   let candidate = vecmax(v($node))
-  if candidate > boosted
-    let boosted = candidate
+  if candidate > gate_peak_v
+    let gate_peak_v = candidate
+    set gate_peak_node = $node
   end
 end
-let pairs = vector(16)
-let pairs[0] = vecmax(v(xcore.gate1) - v(xcore.xdriver1.reset))
-let pairs[1] = vecmax(v(xcore.gate2) - v(xcore.xdriver2.reset))
-let pairs[2] = vecmax(v(xcore.gate3) - v(xcore.xdriver3.reset))
-let pairs[3] = vecmax(v(xcore.gate_dummy1) - v(xcore.xdriver_dummy1.reset))
-let pairs[4] = vecmax(v(xcore.gate_dummy2) - v(xcore.xdriver_dummy2.reset))
-let pairs[5] = vecmax(abs(v(xcore.gate1) - v(xcore.clock1)))
-let pairs[6] = vecmax(abs(v(xcore.gate3) - v(xcore.clock3)))
-let pairs[7] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.clock2)))
-let pairs[8] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.clock2)))
-let pairs[9] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.plate1_4)))
-let pairs[10] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.plate1_0)))
-let pairs[11] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.plate2_4)))
-let pairs[12] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.plate2_0)))
-let pairs[13] = vecmax(v(xcore.gate1) - v(a))
-let pairs[14] = vecmax(v(xcore.gate2) - v(b))
-let pairs[15] = vecmax(abs(v(xcore.gate1) - v(xcore.gate2)))
-if vecmax(pairs) > boosted
-  let boosted = vecmax(pairs)
-end
-let rails = vecmax(v(vdd))
-foreach node $logic_nodes
-  let candidate = vecmax(v($node))
-  if candidate > rails
-    let rails = candidate
+let gate_pairs = vector(16)
+let gate_pairs[0] = vecmax(v(xcore.gate1) - v(xcore.xdriver1.reset))
+let gate_pairs[1] = vecmax(v(xcore.gate2) - v(xcore.xdriver2.reset))
+let gate_pairs[2] = vecmax(v(xcore.gate3) - v(xcore.xdriver3.reset))
+let gate_pairs[3] = vecmax(v(xcore.gate_dummy1) - v(xcore.xdriver_dummy1.reset))
+let gate_pairs[4] = vecmax(v(xcore.gate_dummy2) - v(xcore.xdriver_dummy2.reset))
+let gate_pairs[5] = vecmax(abs(v(xcore.gate1) - v(xcore.clock1)))
+let gate_pairs[6] = vecmax(abs(v(xcore.gate3) - v(xcore.clock3)))
+let gate_pairs[7] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.clock2)))
+let gate_pairs[8] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.clock2)))
+let gate_pairs[9] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.plate1_4)))
+let gate_pairs[10] = vecmax(abs(v(xcore.gate_dummy1) - v(xcore.plate1_0)))
+let gate_pairs[11] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.plate2_4)))
+let gate_pairs[12] = vecmax(abs(v(xcore.gate_dummy2) - v(xcore.plate2_0)))
+let gate_pairs[13] = vecmax(v(xcore.gate1) - v(a))
+let gate_pairs[14] = vecmax(v(xcore.gate2) - v(b))
+let gate_pairs[15] = vecmax(abs(v(xcore.gate1) - v(xcore.gate2)))
+let max_boosted_v = max(gate_peak_v, vecmax(gate_pairs))
+
+let ground = 0*time
+let toggle = 0
+let max_terminal_v = 0
+foreach node $pairs
+  if toggle = 0
+    set first = $node
+    let toggle = 1
+  else
+    let candidate = vecmax(abs(v($first) - v($node)))
+    if candidate > max_terminal_v
+      let max_terminal_v = candidate
+      set terminal_pair = "$first $node"
+    end
+    if candidate > vecmax(v(vdd)) + 1e-3
+      echo "* beyond the supply: $first $node $&candidate"
+    end
+    let toggle = 0
   end
-  let candidate = vecmax(v(vdd)) - vecmin(v($node))
-  if candidate > rails
-    let rails = candidate
-  end
 end
-let max_boosted_v = boosted
-let max_terminal_v = max(boosted, rails)
-print max_boosted_v max_terminal_v
+echo "* highest gate: $gate_peak_node"
+echo "* largest terminal pair: $terminal_pair"
+print gate_peak_v max_boosted_v max_terminal_v
 
 * s1 gate edge
 * A short fast-clocked run with 20 ps steps resolves the edge; the gate
@@ -162,6 +225,8 @@ option abstol=1e-12
 op
 let still_pa = -i(vsrc)*1e12
 let iin_pa = -$charge_step/$window - still_pa
-print still_pa iin_pa
+let charge_fc = -$charge_step/2*1e3
+let clocked_charge_ac = iin_pa*62.5e-6*1e6
+print still_pa iin_pa charge_fc clocked_charge_ac
 .endc
 .end
