@@ -1,6 +1,8 @@
 """Code-16 input current at 0.85 V from 1 kOhm, from two agreeing periods after the loop has settled."""
 
-from ourazb import bench, charge
+import numpy as np
+
+from ourazb import bench, charge, recovery
 
 VIN = 0.85
 SETTLE = 26      # bias ready, the gated periods, then about 18 loop periods
@@ -26,8 +28,9 @@ def main():
     saved = ["qm", "in", "out"]
     inputs.simulate("untrimmed", "ourazb code-16 input current", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.CHARGE_OPTIONS))
     time, nodes = bench.traces(inputs.folder, saved)
-    window = (time > (clocked + 0.25) * bench.PERIOD) & (time < (clocked + WINDOW + 0.25) * bench.PERIOD)
-    print(f"error_mv = {1e3 * float((nodes['out'] - nodes['in'])[window].mean()):.4f}")
+    starts = (clocked + 0.25 + np.arange(WINDOW)) * bench.PERIOD
+    error = recovery.period_means(time, nodes["out"] - nodes["in"], starts, bench.PERIOD)
+    print(f"error_mv = {1e3 * float(error.mean()):.4f}")
     clocked_pa = bench.settled_pa(time, nodes["qm"], clocked)
     leak_pa = bench.settled_pa(time, nodes["qm"], stopped)
     print(f"iin_stopped_pa = {leak_pa:.5f}")

@@ -108,13 +108,15 @@ three trim sweeps, which take the last 26 to 33 minutes.
 |---|---|
 | `make sim` | Whole-buffer transient (buffer_tran) at one corner: `make sim CORNER=ss TEMP=0 VDD=3.0` |
 | `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step); it has no row and CI does not run it |
+| `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step): recovery time and peak error; it has no row and CI does not run it |
+| `make mc SEEDS=8` | buffer_tran and the code-16 current (untrimmed) over fixed mismatch seeds at tt, tabled per seed (doc/mc.md) |
+| `make crossings` | every development bench of benches/blocks at the crossings of the ranges (doc/crossings.md) |
 
-Both set up their own Python environment (.venv) from requirements.txt. CI runs `bash .ci/run`, which
+All set up their own Python environment (.venv) from requirements.txt. CI runs `bash .ci/run`, which
 installs the Debian packages it needs and runs `make test`.
 
-`make mc`, `make layout`, `make pex`, `make trim`, `make model` and `make datasheet` are not built yet.
-They exit with an error and stand in signoff/pending.
+`make layout`, `make pex`, `make trim`, `make model` and `make datasheet` are not built yet. They exit
+with an error and stand in signoff/pending.
 
 ## Tools
 
@@ -131,7 +133,7 @@ that failed stands in signoff/pending with its reason.
 | cells/ | one hand-written SPICE subcircuit per block; cells/ourazb.spice is the top level |
 | rtl/, tb/ | the SAR sequencer and its self-checking Icarus testbench |
 | benches/ | signoff benches: ngspice decks and Python command benches that build their decks |
-| benches/blocks/ | development benches of single blocks, run with the kit by hand |
+| benches/blocks/ | development benches of single blocks, run at the crossings by `make crossings` |
 | ourazb/ | Python: charge measurement, stimulus schedules, step response, sensor and SAR model |
 | tests/ | pytest cases; tests/cases holds the decks they run, tests/faults the planted faults |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
