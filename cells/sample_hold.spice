@@ -17,12 +17,16 @@ Xseen_down seen vss cap_cmim w=3.65u l=3.65u ; 20 fF, holds seen at vss during t
 * Conducts while ph3 is low, out of hold and once seen. Each reset line is the leading off-signal passed by
 * pmos while the plate is low and clamped to vss by nmos while it is high, so the reset switch opens before
 * the plate rises and closes only after it has fallen.
+* In the pull-up stack seenb sits at the vdd end and hold in the middle, and plate_a_m1 is emptied to vss in
+* hold. With hold at the vdd end the turn-off kick of its 24u device lifted both floating middle nodes 0.1 V
+* above vdd at ff_hot, and emptying them through the seenb device kicked seenb 0.15 V below vss.
 Xplate_a_n1 plate_a ph3 vss vss sg13_hv_nmos w=4u l=0.5u ; pulls the 240 fF boot plate down in well under 1 ns
 Xplate_a_n2 plate_a hold vss vss sg13_hv_nmos w=4u l=0.5u ; as plate_a_n1
 Xplate_a_n3 plate_a seenb vss vss sg13_hv_nmos w=2u l=0.5u ; start-up only
-Xplate_a_p3 plate_a_m2 hold vdd vdd sg13_hv_pmos w=24u l=0.5u ; three-stack, hold at the vdd end spreads its turn-off kick over both middle nodes
-Xplate_a_p2 plate_a_m1 seenb plate_a_m2 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack lifts the boot plate in about 1 ns
+Xplate_a_p3 plate_a_m2 seenb vdd vdd sg13_hv_pmos w=24u l=0.5u ; three-stack lifts the boot plate in about 1 ns, static once seen
+Xplate_a_p2 plate_a_m1 hold plate_a_m2 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack, off in hold
 Xplate_a_p1 plate_a ph3 plate_a_m1 vdd sg13_hv_pmos w=24u l=0.5u ; three-stack, the switching input next to the output
+Xplate_a_empty plate_a_m1 hold vss vss sg13_hv_nmos w=1u l=0.5u ; only has to hold the node against the hold edge
 Xreset_a_ph3 ph3 plate_a reset_a vdd sg13_hv_pmos w=1u l=0.5u ; passes ph3 while the plate is low
 Xreset_a_clamp reset_a plate_a vss vss sg13_hv_nmos w=1u l=0.5u ; holds the reset switch off while lifted
 Xreset_a_sw gate_a reset_a out vss sg13_hv_nmos w=1u l=0.5u ; resets the gate in far less than a phase

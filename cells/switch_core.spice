@@ -184,4 +184,7 @@ xn1 out in1 vss vss sg13_hv_nmos w={wn} l=0.5u ; set by the caller
 xn2 out in2 vss vss sg13_hv_nmos w={wn} l=0.5u ; set by the caller
 xp1 middle in1 vdd vdd sg13_hv_pmos w={wp} l=0.5u ; set by the caller
 xp2 out in2 middle vdd sg13_hv_pmos w={wp} l=0.5u ; set by the caller
+* With in2 high the stack node floated, and the turn-off kick of xp1 lifted it
+* 0.23 V above vdd at ff_hot. It is emptied to vss whenever in1 holds xp1 off.
+xempty middle in1 vss vss sg13_hv_nmos w=0.5u l=0.5u ; no path from vdd, xp1 is off whenever it conducts
 .ends switch_core_nor

@@ -102,6 +102,7 @@ set pairs = ( $pairs xsh.ph2b xsh.plate_b2 xsh.ph2b xsh.plate_b2_m xsh.ph2b xsh.
 set pairs = ( $pairs xsh.plate_a_m1 xsh.plate_a_m2 xsh.plate_a_m1 xsh.seenb xsh.plate_a_m2 xsh.seenb xsh.plate_b1 xsh.plate_b1_m xsh.plate_b1 xsh.reset_b xsh.plate_b1 xsh.reset_b_m )
 set pairs = ( $pairs xsh.plate_b2 xsh.plate_b2_m xsh.plate_b2 xsh.reset_b xsh.plate_b2 xsh.reset_b_m xsh.plate_d xsh.plate_d_m xsh.plate_d xsh.reset_d xsh.plate_d xsh.seenb )
 set pairs = ( $pairs xsh.plate_d_m xsh.seenb xsh.reset_b xsh.reset_b_m xsh.seen xsh.seenb )
+set pairs = ( $pairs hold xsh.plate_a_m1 ground xsh.plate_a_m1 )
 let toggle = 0
 let terminal_powerup_v = 0
 let terminal_clocked_v = 0

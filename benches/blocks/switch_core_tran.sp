@@ -35,26 +35,26 @@ rph3 ph3_source ph3 1k
 rph3b ph3b_source ph3b 1k
 
 * TRIM CODE
-vcode4 code4_source 0 {vdd*bit4}
-vcode3 code3_source 0 {vdd*bit3}
-vcode2 code2_source 0 {vdd*bit2}
-vcode1 code1_source 0 {vdd*bit1}
-vcode0 code0_source 0 {vdd*bit0}
-vcodeb4 codeb4_source 0 {vdd*(1-bit4)}
-vcodeb3 codeb3_source 0 {vdd*(1-bit3)}
-vcodeb2 codeb2_source 0 {vdd*(1-bit2)}
-vcodeb1 codeb1_source 0 {vdd*(1-bit1)}
-vcodeb0 codeb0_source 0 {vdd*(1-bit0)}
-rcode4 code4_source code4 1k
-rcode3 code3_source code3 1k
-rcode2 code2_source code2 1k
-rcode1 code1_source code1 1k
-rcode0 code0_source code0 1k
-rcodeb4 codeb4_source codeb4 1k
-rcodeb3 codeb3_source codeb3 1k
-rcodeb2 codeb2_source codeb2 1k
-rcodeb1 codeb1_source codeb1 1k
-rcodeb0 codeb0_source codeb0 1k
+* Driven through the level shifters of the top cell. Their drive sets how far
+* the bit gates kick the code lines at each clock edge, and with it the DAC's
+* untrimmed charge at the top of the input range.
+.include ../../cells/level_shifter.spice
+vlogic vlogic 0 {vlogic}
+vtrim4 trim4_source 0 {vlogic*bit4}
+vtrim3 trim3_source 0 {vlogic*bit3}
+vtrim2 trim2_source 0 {vlogic*bit2}
+vtrim1 trim1_source 0 {vlogic*bit1}
+vtrim0 trim0_source 0 {vlogic*bit0}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+xshift_trim4 vdd vlogic 0 trim4 code4 codeb4 level_shifter
+xshift_trim3 vdd vlogic 0 trim3 code3 codeb3 level_shifter
+xshift_trim2 vdd vlogic 0 trim2 code2 codeb2 level_shifter
+xshift_trim1 vdd vlogic 0 trim1 code1 codeb1 level_shifter
+xshift_trim0 vdd vlogic 0 trim0 code0 codeb0 level_shifter
 
 xcore vdd 0 inp out a b ph1 ph1b ph2 ph2b ph3 ph3b code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0 switch_core
 
@@ -125,6 +125,10 @@ set pairs = ( $pairs xcore.ph2_local xcore.xdriver_dummy1.xreset_gate.middle xco
 set pairs = ( $pairs xcore.plate1_0 xcore.xbit1_gate0.middle xcore.plate1_1 xcore.xbit1_gate1.middle xcore.plate1_2 xcore.xbit1_gate2.middle xcore.plate1_3 xcore.xbit1_gate3.middle xcore.plate1_4 xcore.xbit1_gate4.middle xcore.plate2_0 xcore.xbit2_gate0.middle )
 set pairs = ( $pairs xcore.plate2_1 xcore.xbit2_gate1.middle xcore.plate2_2 xcore.xbit2_gate2.middle xcore.plate2_3 xcore.xbit2_gate3.middle xcore.plate2_4 xcore.xbit2_gate4.middle xcore.xdriver1.reset xcore.xdriver1.xreset_gate.middle xcore.xdriver2.reset xcore.xdriver2.xreset_gate.middle )
 set pairs = ( $pairs xcore.xdriver3.reset xcore.xdriver3.xreset_gate.middle xcore.xdriver_dummy1.reset xcore.xdriver_dummy1.xreset_gate.middle xcore.xdriver_dummy2.reset xcore.xdriver_dummy2.xreset_gate.middle )
+set pairs = ( $pairs ground xcore.xbit1_gate0.middle ground xcore.xbit1_gate1.middle ground xcore.xbit1_gate2.middle ground xcore.xbit1_gate3.middle ground xcore.xbit1_gate4.middle ground xcore.xbit2_gate0.middle )
+set pairs = ( $pairs ground xcore.xbit2_gate1.middle ground xcore.xbit2_gate2.middle ground xcore.xbit2_gate3.middle ground xcore.xbit2_gate4.middle ground xcore.xload_idle0.middle ground xcore.xload_idle1.middle )
+set pairs = ( $pairs ground xcore.xload_idle2.middle ground xcore.xload_idle3.middle ground xcore.xload_idle4.middle ground xcore.xdriver1.xreset_gate.middle ground xcore.xdriver2.xreset_gate.middle ground xcore.xdriver3.xreset_gate.middle )
+set pairs = ( $pairs ground xcore.xdriver_dummy1.xreset_gate.middle ground xcore.xdriver_dummy2.xreset_gate.middle )
 
 * saved nodes
 save v(vdd) i(vsrc) v(charge) v(inp) v(out) v(a) v(b) v(ph1) v(ph2) v(ph3)
