@@ -155,3 +155,116 @@ Second reading
      - Trim at 0.85 V. The tolerance of that level is not specified yet.
      - trim_search trims at 0.85 V only; listed in signoff/pending (trim_level)
      - partly
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review (netlists, benches, pending list), some of its claims were
+checked with block runs, and one CI run was made in a fresh clone. Figures are from the schematic. Block
+figures come from the development decks in benches/blocks/ run with the corner's models, and whole-buffer
+figures from `signoff sim` runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 4 28 20 10
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Exists
+   * - FR1
+     - In sample_hold the 100 kOhm hold_late node gated the pull-up next to the sw1_b plate, whose channel
+       kicked it from -0.73 to +0.60 V at every ph2 edge in clocked operation (4.03 V against vdd at tt,
+       4.54 V at ff_hot in sample_hold_tran).
+     - S
+     - hold and hold_late gate the vdd ends of the plate pull-ups, seenb the vdd end of path a with a
+       hold-gated NMOS emptying its middle node, and the ph2b and plate_b2 pull-downs are wider. The
+       worst pair in sample_hold_tran is now 3.39 V at tt, 3.09 V at ss_cold and 3.71 V at ff_hot,
+       where reset_b and the plates dip 50 to 110 mV below vss at their edges. The ff_hot excess is
+       open (terminal_voltage in signoff/pending).
+     - sample_hold_tran (every terminal pair of the cell, power-up and clocked, tt, ss_cold, ff_hot);
+       startup (terminal_voltage)
+     - yes, failing at ff_hot
+   * - FR2
+     - The dummy gates seemed to reach 3.72 V at ff_hot in switch_core_tran, 0.42 V above the capacitor
+       ratio.
+     - M
+     - No clamp. The 3.72 V was the ph3 line dipping 0.12 V below vss, read as vdd minus the lowest logic
+       node. The boosted gates peak at 3.48 V at ff_hot with IN at 1.5 V (3.47 V from the ratio), and
+       the end steps at ss_cold stay 0.172 pA at 0.2, 0.85 and 1.5 V. The block's worst pair was 3.89 V
+       at ff_hot, in the DAC logic, where a NOR's middle node floated above vdd; each NOR now empties
+       it. Behind the level shifters the code lines dip to -0.20 V at ff_hot (3.80 V, open).
+     - switch_core_tran (every terminal pair; codes 0, 16 and 31 at 0.2, 0.85 and 1.5 V; ff_hot and
+       ss_cold)
+     - yes, failing at ff_hot
+   * - FR3
+     - Only Cref and the ph1 switches held the integrator's plus and minus. In az_loop over 20 ms plus
+       drifted from 0.85 to 1.14 V at tt (vref 1.10 V), and the pair's tail fell to 0.14 V.
+     - S
+     - A common-mode loop in the integrator: a PMOS pair compares plus and minus with vref in ph1 and
+       drives two equal 12 nA sinks on the offset amplifier's outputs. Its gates rest at vref outside
+       ph1, so the stored sinks absorb its standing current and mismatch. Plus stays within 4 mV of vref
+       from 5 ms on at every corner and G is unchanged (0.25, 0.21 and 0.27). At ss_cold the tail keeps
+       0.17 to 0.20 V, about 50 mV above the pair's limit.
+     - az_loop over 20 ms at tt, ss_cold and ff_hot, with an offset step at 10 ms
+     - yes
+   * - FR5
+     - Each input-current figure came from one period, often one period after a step of IN, while the
+       loop removes about a quarter of an error a period and the current moves by about 4 pA per mV of
+       OUT minus IN.
+     - S
+     - Every trim-search window is two whole periods that must agree within 0.005 pA, or the bench fails,
+       and it prints OUT minus IN at each window. With the clock stopped low the buffer rests in ph2 with
+       ph3. The loop is not faster yet: a step of IN or a change to 10 MOhm needs about 18 periods, which
+       CI's hour cannot hold, so the trim search fails at the first unsettled window. The trim sweep's
+       per-code windows are still one period each.
+     - trim_search (at tt the 10 MOhm window at 0.85 V read -0.1515 and -0.1374 pA in consecutive
+       periods six periods after the source change, `signoff sim ... trim_search --corner tt --samples 2`);
+       tests/test_charge.py (steady current, decay in both signs, drift at the limit)
+     - yes, failing
+   * - FR6
+     - The hold capacitance came from INP's drift at each code, near zero at code 16, and went negative
+       in two samples.
+     - S
+     - IN steps up by 2 mV inside one hold and back inside the next, and the two resample charges give
+       the capacitance. The bench fails outside 1 to 15 pF.
+     - trim_search (4.05 and 4.08 pF at tt samples 1 and 2, the run above); tests/test_hold.py (known
+       answers, both current signs, swapped order, implausible values)
+     - yes
+   * - FR7
+     - No known answer showed that the benches' tolerances and windows read a clocked MOS switch's charge.
+     - M
+     - A 1 pF capacitor moved by two HV NMOS between IN and IN minus 0.3 mV, from 1 kOhm and 10 MOhm,
+       against the closed-form periodic steady state.
+     - tests/test_charge.py (9.620 against 9.600 pA from 1 kOhm, 8.347 against 8.333 pA from 10 MOhm)
+     - yes
+   * - FR8
+     - The sensor: comparator noise and node A taken from budgets, no stored comparator offset, 4 to 7 pF
+       at INP in hold, the logic's window and the model's given as different numbers, and 4 to 5 pF of
+       comparator filter on IN.
+     - S
+     - (d) The model's hold time is derived from the logic's parameters (512-period window, HOLD at count
+       8, strobe at the last count: 503 periods), and a test reads them from the RTL. (a), (b), (c) and (e)
+       are not done (comparator_offset, comparator_load and sensor_resolution in signoff/pending).
+     - tests/test_sensor.py (window against rtl/trim_sar.sv); sar_bench
+     - partly
+   * - FR9
+     - ac_integrator retyped the integrator's switches and capacitors, so a change to the cell never
+       reached integrator_phase_margin.
+     - M
+     - The deck instantiates the integrator cell with ph1 held at its port and a 1 GH choke from out to
+       inn, reads the return ratio from the two-port of out and the amplifier's minus input, and takes
+       the first crossing where the gain falls through unity (it rises through unity near 65 Hz). The
+       method gave 101.95 deg against the old gate break's 102.02 deg on the old topology at tt.
+     - ac_integrator (101.7, 102.6 and 102.6 deg at tt, ss_cold and ff_hot)
+     - yes
+   * - FR10
+     - The nominal netlist has about 0.1 mV to null, so the function row cannot tell a working loop from
+       a broken one.
+     - M
+     - buffer_tran prints the null correction and the error at the start and the end. `make mc SEEDS=8`
+       runs buffer_tran and the code-16 current over eight fixed seeds at tt, tabled in doc/mc.md.
+     - make mc (doc/mc.md)
+     - yes

@@ -26,6 +26,16 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 
 ## Integrator
 
+- Only Cref and the ph1 switches held plus and minus. About 0.3 nA of common-mode current moved plus
+  from 0.85 to 1.14 V over 20 ms at tt (az_loop), and the pair's tail fell to 0.14 V. A common-mode loop
+  now compares plus and minus with vref in ph1 and drives two equal 12 nA sinks on the offset
+  amplifier's outputs. Its gates rest at vref outside ph1, so the stored sinks take its standing current
+  and mismatch. Plus stays within 4 mV of vref from 5 ms on at every corner, with G unchanged. At
+  ss_cold the tail keeps only 0.17 to 0.20 V.
+- ac_integrator retyped the integrator and took the last crossing, so a change to the cell never reached
+  the row. It now instantiates the cell in ph1 and reads the loop gain from the two-port of out and the
+  amplifier's minus input. The gain rises through unity near 65 Hz, where the offset amplifier's 1 MOhm
+  outputs take over from Cint, so the margin is read where it first falls through unity.
 - `ac_integrator` found a false 45 Hz crossover and a wrong operating point, because nothing gave the
   Cint node a DC path. A second choke closes the DC loop and the last crossing is taken.
 
@@ -39,6 +49,14 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - The operating point fails at abstol 1e-14 and tighter, and ngspice silently falls back to a transient
   operating point that leaves the A-B node pair off its equilibrium (19 pA of false leakage at ff_hot).
   Whole-buffer runs now start from a supply ramp with `uic`.
+- At ff_hot the block bench's worst terminal pair seemed to be a dummy gate at 3.72 V, 0.42 V above the
+  capacitor ratio. It was the ph3 line dipping 0.12 V below vss, read as vdd minus the lowest logic
+  node. The boosted gates peak at 3.48 V at ff_hot with IN at 1.5 V, so no clamp was added.
+- The middle node of a disabled bit's NOR floated 0.23 V above vdd. Each NOR now empties it to vss
+  while its first input holds the top PMOS off. The block bench drives the code through the project's
+  level shifters now, and at ff_hot the code lines then dip to -0.20 V as the bit gates' channel charge
+  returns, for a worst pair of 3.80 V. The untrimmed current at code 16 with IN at 1.5 V depends on that
+  drive: 0.07 pA from 1 kOhm lines, -0.53 pA behind the level shifters, 3.05 pA from stiff lines.
 - An idle DAC plate was kicked to -0.2 V by the 1.65 V dummy gate edge through 37 fF. The bit-4 and bit-3
   plate drivers were enlarged.
 
@@ -67,6 +85,15 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   first ph2 and never reset clamps the path-a and dummy plates until then.
 - SW3 as a transmission gate conducted through its PMOS on large falling steps and slowed a 1.3 V step
   from 20 ns to 110 ns. SW3 is now an NMOS gated by the dummy plate.
+
+- hold_late (100 kOhm, 100 fF) gated the pull-up next to the sw1_b plate, and that channel kicked it
+  from -0.73 to +0.60 V at every ph2 edge in clocked operation (4.03 V against vdd at tt). hold and
+  hold_late now gate the vdd ends of the pull-ups. In hold the middle nodes of path a's pull-up were
+  lifted 0.1 V above vdd when hold rose, so seenb sits at the vdd end and a hold-gated NMOS empties the
+  lower middle node. The worst terminal pair is 3.39 V at tt, 3.09 V at ss_cold and 3.71 V at ff_hot,
+  where reset_b dips 0.107 V below vss at the ph2 edges. Ten fF on reset_b, other clamp sizes and a
+  swapped pass chain each moved the pedestal by 0.01 to 0.13 mV for less than 15 mV, so the ff_hot
+  excess stays open.
 
 ## Comparator
 
