@@ -15,7 +15,7 @@ xmsk pbias kick vss vss sg13_hv_nmos w=1u l=1u ; pulls pbias low while the core 
 * VREF
 xmpv vtap pbias vdd vdd sg13_hv_pmos w=16u l=2u ; four units, 4 uA into the tap
 xrv vtap vss vss rppd w=0.5u l=553u ; 14 times the core resistor, 1.10 V at tt
-xcv vtap vss cap_cmim w=20u l=20u ; 0.6 pF filter on the tap
+xcv vtap vss cap_cmim w=100u l=100u ; 15 pF, 4.4 us with xrv: OUT slewing kicks pbias and the tap current
 xmbt btail nbias vss vss sg13_hv_nmos w=4u l=2u ; 2 uA buffer tail
 xmba bmir vtap btail vss sg13_hv_nmos w=4u l=2u ; buffer pair
 xmbb vref vref btail vss sg13_hv_nmos w=4u l=2u ; buffer pair, unity feedback
@@ -31,7 +31,7 @@ xmlo lowsupply chain2 vss vss sg13_hv_nmos w=2u l=2u ; on once vdd clears two VS
 xmlp lowsupply pbias vdd vdd sg13_hv_pmos w=4u l=8u ; 0.25 uA pull-up
 xmdc delay pbias vdd vdd sg13_hv_pmos w=0.5u l=8u ; 30 nA charges the delay
 xmdr delay lowsupply vss vss sg13_hv_nmos w=1u l=1u ; holds the delay empty at low supply
-xcd delay vss cap_cmim w=50u l=50u ; 3.75 pF, about 200 us
+xcd delay vss cap_cmim w=26u l=26u ; 1 pF, about 45 us at tt, well past vref's settling
 xmi1n readyb delay vss vss sg13_hv_nmos w=1u l=0.5u ; logic inverter
 xmi1p readyb delay vdd vdd sg13_hv_pmos w=2u l=0.5u ; logic inverter
 xmi2n ready readyb vss vss sg13_hv_nmos w=1u l=0.5u ; output inverter

@@ -64,6 +64,8 @@ def largest(pairs, traces):
         if missing:
             raise MeasurementError(f"no trace of node {missing[0]}")
         value = float(np.max(np.abs(traces.get(a, 0.0) - traces.get(b, 0.0))))
+        if not np.isfinite(value):
+            raise MeasurementError(f"samples of {a} or {b} are not finite")
         if value > worst:
             worst, where = value, (a, b)
     if where is None:
@@ -71,8 +73,7 @@ def largest(pairs, traces):
     return worst, where
 
 
-def load_columns(path, names):
-    """The wrdata file of `names` (each written with its own time column) as {name: samples}."""
+def _load(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such trace")
@@ -82,4 +83,30 @@ def load_columns(path, names):
         raise MeasurementError(f"{path}: {error}") from None
     if data.shape[1] != 2 * len(names):
         raise MeasurementError(f"{path}: {data.shape[1]} columns for {len(names)} nodes")
+    return data
+
+
+def load_columns(path, names):
+    """The wrdata file of `names` (each written with its own time column) as {name: samples}."""
+    data = _load(path, names)
     return {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def load_timed(path, names):
+    """Like load_columns, with the time column: (time, {name: samples})."""
+    data = _load(path, names)
+    time = data[:, 0]
+    if len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time column is short, not finite or runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def largest_between(pairs, time, traces, start, stop):
+    """(volts, pair, time of the peak) of the largest |v(a) - v(b)| from `start` to `stop`."""
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no samples from {start:.6g} to {stop:.6g} s")
+    window = {name: samples[inside] for name, samples in traces.items()}
+    volts, pair = largest(pairs, window)
+    a, b = (window.get(node, 0.0) for node in pair)
+    return volts, pair, float(time[inside][np.argmax(np.abs(a - b))])

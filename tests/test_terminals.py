@@ -57,3 +57,35 @@ def test_garbled_columns_fail(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1.5 1e-9\n")
     with pytest.raises(MeasurementError):
         terminals.load_columns(path, ["a", "b"])
+
+
+def test_largest_between_keeps_to_its_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    traces = {"p": np.array([0.0, 3.9, 1.0, 2.0, 0.5]), "q": np.array([0.0, 0.0, 0.0, -1.5, 0.0])}
+    assert terminals.largest_between([("p", "q")], time, traces, 0.0, 4.0) == (pytest.approx(3.9), ("p", "q"), 1.0)
+    assert terminals.largest_between([("p", "q")], time, traces, 1.5, 4.0) == (pytest.approx(3.5), ("p", "q"), 3.0)
+
+
+def test_largest_between_empty_window_fails():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasurementError):
+        terminals.largest_between([("p", "q")], time, {"p": time, "q": time}, 2.0, 3.0)
+
+
+def test_not_finite_fails():
+    traces = {"p": np.array([0.0, np.nan]), "q": np.zeros(2)}
+    with pytest.raises(MeasurementError):
+        terminals.largest([("p", "q")], traces)
+
+
+def test_timed_columns(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("0 1.0 0 2.0\n1e-9 1.5 1e-9 2.5\n")
+    time, traces = terminals.load_timed(path, ["a", "b"])
+    assert list(time) == [0.0, 1e-9]
+    assert list(traces["b"]) == [2.0, 2.5]
+    path.write_text("1e-9 1.0 1e-9 2.0\n0 1.5 0 2.5\n")
+    with pytest.raises(MeasurementError):
+        terminals.load_timed(path, ["a", "b"])
+    with pytest.raises(MeasurementError):
+        terminals.load_timed(tmp_path / "absent.txt", ["a", "b"])

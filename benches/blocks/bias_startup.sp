@@ -23,6 +23,11 @@ cloadslow readyslow 0 20f
 .control
 save i(vsensefast) i(vsenseslow) readyfast readyslow vddfast vddslow vreffast vrefslow
 tran 50n 1.6m 0 200n
+let vfast = v(vreffast)
+let vfinal = vfast[length(vfast)-1]
+let verror = abs(vfast/vfinal - 1)
+meas tran vreflast when verror=0.02 cross=last
+let vref_fast_us = (vreflast - 1u)*1e6
 let ifast = i(vsensefast)
 let islow = i(vsenseslow)
 let finalfast = ifast[length(ifast)-1]
@@ -44,12 +49,19 @@ if settle_slow_us > settle_us
   let settle_us = settle_slow_us
 end
 let ready_fast_us = (readyfastat - 1u)*1e6
+if ready_fast_us > settle_us
+  let settle_us = ready_fast_us
+end
 let ready_slow_us = (readyslowat - 1m)*1e6
+if vref_fast_us > settle_us
+  let settle_us = vref_fast_us
+end
 let unit_ua = finalfast*1e6
 let vref_v = v(vreffast)[length(vreffast)-1]
 echo "settle_us = $&settle_us"
 echo "settle_fast_us = $&settle_fast_us"
 echo "settle_slow_us = $&settle_slow_us"
+echo "vref_fast_us = $&vref_fast_us"
 echo "ready_fast_us = $&ready_fast_us"
 echo "ready_slow_us = $&ready_slow_us"
 echo "unit_ua = $&unit_ua"
