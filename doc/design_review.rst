@@ -210,6 +210,18 @@ figures from `signoff sim` runs named in each row.
        0.17 to 0.20 V, about 50 mV above the pair's limit.
      - az_loop over 20 ms at tt, ss_cold and ff_hot, with an offset step at 10 ms
      - yes
+   * - FR4
+     - startup read a bias stuck at zero current as settled (0 us), and at ff_hot vref left its 2 % band
+       406 us after the ramp.
+     - S
+     - The bench fails when ready is low at the end or vref ends outside 10 % of its design value, and
+       counts settling to ready and to vref's band. The cause at ff_hot was OUT's first slew pulling
+       pbias and so the tap current; the tap filter is now 15 pF. Counted this way the 3.75 pF ready
+       delay failed every corner, so it is 1 pF. The terminal check runs at codes 0 and 31 through
+       power-up and clocked operation.
+     - startup at tt, ss_cold and ff_hot (44.6, 53.6 and 35.4 us on the cell alone with the first-cut
+       sample-and-hold, `signoff sim ... startup`); tests/test_settling.py, tests/test_startup.py
+     - yes
    * - FR5
      - Each input-current figure came from one period, often one period after a step of IN, while the
        loop removes about a quarter of an error a period and the current moves by about 4 pA per mV of

@@ -13,6 +13,24 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   start-up gating then adds four periods, and the startup bench's terminal-voltage figure shows whether
   this matters.
 
+- The startup bench measured vref against its own last sample, so a dead bias read 0 us. It now fails
+  when ready is low at the end or vref ends more than 10 % from its design value (1.10 V at 27 C plus
+  2.7 mV/K), and it counts settling from the ramp's end to ready and to vref's last exit from its 2 %
+  band.
+- At ff_hot vref left that band 406 us after a 1 us ramp. The first ph2 put IN on INP, OUT slewed 0.5 V,
+  and pbias dipped 4.7 mV through the main amplifier, which lifted the tap by 2.9 % through its 0.18 us
+  filter. The tap capacitor became 15 pF (4.4 us), and the largest excursion after 25 us is now 0.4 %
+  at tt and ff_hot and 1.0 % at ss_cold, where the integrator's first ph1 pulls vref through Cref.
+- Counted to ready, settling was 166, 197 and 406 us at tt, ss_cold and ff_hot, set by the 3.75 pF
+  ready delay, while the core settles in 0.1 us and vref in 13 to 20 us. The delay is now 1 pF (35 to
+  54 us). The cost is the slow ramp: with a 1 ms ramp ready now comes 140 to 420 us before the ramp ends,
+  and the phases start while vdd still rises (ready_ramp in signoff/pending).
+- vref spreads from 0.98 V (ss_cold) to 1.33 V (ff_hot). It is 14 times the core's gate step, which is
+  nearly PTAT, so temperature sets most of it (1.03 to 1.26 V from 0 to 85 C at tt), the resistor corner
+  5 %, the supply 2 % and the MOS corner 1 %. In whole-buffer runs at ss_cold and ff_hot with IN at
+  1.5 V the integrator and the main amplifier's nulling pair, the users of vref, kept their devices
+  saturated. IN at 0.2 V was not run for them.
+
 ## Main amplifier
 
 - GBW was 1.26 MHz with gm1 of 0.12 mS at 8 uA per side. The tail went to 24 uA.
