@@ -27,7 +27,7 @@ mc: venv
 
 # Every development bench of benches/blocks at the crossings of the ranges (ourazb/crossings.py).
 crossings: venv
-	CORES=$(or $(CORES),8) $(PYTHON) -m ourazb.crossings $(BUILD)/crossings
+	CORES=$(or $(CORES),8) $(PYTHON) -m ourazb.crossings $(BUILD)/crossings $(DECKS)
 
 test: venv pytest sar-bench signoff
 

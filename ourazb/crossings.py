@@ -1,5 +1,6 @@
 """Each block's development bench at the crossings of the ranges, outside the three sign-off corners."""
 
+import json
 import os
 import re
 import sys
@@ -74,12 +75,24 @@ def figures(log):
 
 
 def run_one(deck, crossing, folder, seconds):
-    """Figures of one deck at one crossing, or the reason it failed."""
+    """Figures of one deck at one crossing, or the reason it failed. The result is also kept beside the run."""
+    place = Path(folder) / crossing.name / Path(deck).stem
     try:
-        log = spice.run(deck_text(deck, crossing), Path(folder) / crossing.name / Path(deck).stem, "run", seconds)
-        return figures(log)
+        result = figures(spice.run(deck_text(deck, crossing), place, "run", seconds))
     except spice.SimulationError as error:
-        return f"failed: {str(error).splitlines()[0][-160:]}"
+        result = f"failed: {str(error).splitlines()[0][-160:]}"
+    (place / "result.json").write_text(json.dumps(result))
+    return result
+
+
+def kept_results(folder, decks):
+    """Results kept by earlier runs in folder, for the decks and crossings that exist now."""
+    kept = {}
+    for deck, crossing in runs(decks):
+        path = Path(folder) / crossing.name / Path(deck).stem / "result.json"
+        if path.is_file():
+            kept[(deck, crossing)] = json.loads(path.read_text())
+    return kept
 
 
 def runs(decks):
@@ -99,22 +112,28 @@ def markdown(results):
     return "\n".join(lines)
 
 
-def main(folder, cores, seconds=3600):
+def main(folder, cores, only=(), seconds=3600):
+    """Run every deck at every crossing, or only the named decks, and table every kept result."""
     decks = sorted(BLOCKS.glob("*.sp"))
     if not decks:
         raise spice.SimulationError(f"no decks in {BLOCKS}")
-    jobs = runs(decks)
+    unknown = set(only) - {deck.stem for deck in decks}
+    if unknown:
+        raise spice.SimulationError(f"no such decks: {', '.join(sorted(unknown))}")
+    jobs = runs([deck for deck in decks if not only or deck.stem in only])
     with ThreadPoolExecutor(cores) as pool:
         done = list(pool.map(lambda job: run_one(*job, folder, seconds), jobs))
-    results = dict(zip(jobs, done))
+    results = kept_results(folder, decks)
+    results.update(zip(jobs, done))
+    results = {job: results[job] for job in runs(decks) if job in results}
     table = markdown(results)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "crossings.md").write_text(table)
     sys.stdout.write(table)
-    return sum(isinstance(result, str) for result in done)
+    return sum(isinstance(result, str) for result in results.values())
 
 
 if __name__ == "__main__":
-    failed = main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings", int(os.environ.get("CORES", "8")))
+    failed = main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings", int(os.environ.get("CORES", "8")), sys.argv[2:])
     print(f"{failed} runs failed")
     sys.exit(1 if failed else 0)

@@ -48,7 +48,8 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-PROBLEM = re.compile(r"(?im)^(?:error|.*fatal|.*timestep too small|.*singular matrix).*$")
+# ngspice's own error lines ("Error: ...", "ERROR - ...", "Error on line ..."), not figures named error_*
+PROBLEM = re.compile(r"(?im)^(?:error(?:\s*:|\s+-|\s+on\b)|.*fatal|.*timestep too small|.*singular matrix).*$")
 
 
 def _deck_file(deck, folder, name):

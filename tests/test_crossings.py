@@ -49,3 +49,11 @@ def test_broken_deck_is_listed_as_failed(tmp_path):
     broken.write_text("broken deck\nxr a 0 nosuchmodel\n.control\nop\n.endc\n.end\n")
     result = crossings.run_one(broken, SLOW, tmp_path, 60)
     assert isinstance(result, str) and result.startswith("failed")
+
+
+def test_results_are_kept_for_the_table(tmp_path):
+    deck = CASES / "blocks" / "supply.sp"
+    crossings.run_one(deck, SLOW, tmp_path, 60)
+    kept = crossings.kept_results(tmp_path, [deck])
+    assert kept[(deck, SLOW)]["supply"] == pytest.approx(3.6)
+    assert (deck, FAST) not in kept

@@ -44,3 +44,14 @@ def test_run_past_its_time_fails(tmp_path):
     with session(tmp_path, seconds=1) as run:
         with pytest.raises(spice.SimulationError, match="ran past"):
             run.command("tran 1p 1m uic")
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: x1", "ERROR - singular matrix", "Error on line 12 : bad",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-6", "fatal error in model"])
+def test_ngspice_problems_are_found(line):
+    assert spice.PROBLEM.search(f"Circuit: x\n{line}\nmore\n")
+
+
+@pytest.mark.parametrize("line", ["error_uv = -4.37809", "error_mv = 0.0153", "errors = 0"])
+def test_figures_named_error_are_not_problems(line):
+    assert not spice.PROBLEM.search(f"Circuit: x\n{line}\n")
