@@ -280,3 +280,13 @@ figures from `signoff sim` runs named in each row.
        runs buffer_tran and the code-16 current over eight fixed seeds at tt, tabled in doc/mc.md.
      - make mc (doc/mc.md)
      - yes
+   * - FR11
+     - An input step kicks the loop: while OUT slews, the offset amplifier sees the whole slewing error in
+       ph1 and the integrator takes it (688 us to recover within 50 uV after 0.2 to 1.5 V at tt, 0.72 mV
+       peak period error).
+     - M
+     - Tried, not in the cell yet: the offset amplifier's outputs from a pair on a 45 nA tail, which
+       limits the differential current to about 23 nA a side with the gain unchanged (recovery 438, 375
+       and 375 us at tt, ss_cold and ff_hot). buffer_step now prints the peak period error.
+     - buffer_step (`make step`); tests/test_recovery.py
+     - yes, unmet

@@ -35,72 +35,97 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 ## Results
 
 Every figure comes from schematic simulation (no layout is drawn yet), from one run of `bash .ci/run` in a
-fresh clone with an empty HOME at commit "Run the clock one period past the last window of the trim sweep
-and the trim search" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says
-otherwise. `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are
-missed or not built stand, with their reasons, in signoff/pending.
+fresh clone with an empty HOME at commit "Record the crossings run, and bring the open items up to the
+repairs" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise.
+`make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are missed or not
+built stand, with their reasons, in signoff/pending. The run ended SIGNOFF OPEN with 13 of 23
+specification items passed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.050 / 0.015 / 0.016 | 0.013 / 0.017 / 0.017 | 0.010 / 8.47 / 0.010 | met at tt; missed at ff_hot, 0.85 V |
-| supply_current | 0.4 mA max | 0.173 | | | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.32 | 1.83 to 1.89 | 2.38 to 2.43 | met |
-| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.3 to 62.9 | 62.9 to 64.6 | 56.8 to 58.5 | met |
-| integrator_phase_margin | 50 deg min | 102.0 | 103.1 | 102.9 | met |
-| startup (bias settled after the 1 us and 1 ms ramps) | 100 us max | 1.0 | 1.3 | 406 | missed at ff_hot |
-| terminal_voltage | 3.6 V max | 4.04 | 3.57 | 4.54 | missed |
-| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.186, 0.206 | 0.168, 0.175 | -6.62, 0.236 | max met; min missed at ff_hot |
-| untrimmed_in_range | 0 pA min | 3.09 | 2.68 | -21.4 | missed at ff_hot |
-| iin_untrimmed (code 16, reported) | none | 0.074 | 0.074 | 0.209 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | 5.78 | 2.58 | 25.5 | missed |
-| sensor_resolution (4 samples) | 0.1 pA max | 0.14 to 0.30, inf | 0.09 to 0.40, inf | 0.96 to 1.6 | missed |
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.042 / 0.010 / 0.010 | 0.007 / 0.008 / 0.008 | 0.005 / 0.012 / 0.005 | met |
+| supply_current | 0.4 mA max | 0.174 | 0.141 | 0.230 | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.83 to 1.88 | 2.38 to 2.43 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.3 to 62.9 | 63.1 to 64.6 | 56.8 to 58.5 | met |
+| integrator_phase_margin | 50 deg min | 101.7 | 102.6 | 102.6 | met |
+| startup (ramp end to ready and vref in its 2 % band, 1 us and 1 ms ramps) | 100 us max | 44.6 | 53.6 | 35.4 | met |
+| terminal_voltage | 3.6 V max | 3.71 | 3.34 | 3.99 | missed at tt and ff_hot |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.197, 0.205 | 0.169, 0.175 | 0.215, 0.235 | met |
+| untrimmed_in_range | 0 pA min | 3.09 | 2.67 | 3.53 | met |
+| iin_untrimmed (code 16, reported) | none | 0.067 | 0.067 | 0.083 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | no figure | no figure | no figure | not measured |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.16 to 0.21 | 0.15 to 0.20 | 0.18 to 0.23 | printed, not taken |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| step recovery after 0.2 to 1.5 V in ph1 (`make step`, run by hand) | none | | 688 us | | reported |
 
-The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at tt and
-ss_cold, from -3.11 to +3.09 pA and from -2.69 to +2.68 pA. At ff_hot the current at the low codes is
-still settling from power-up when the sweep reaches them (21.4 pA at code 0, 14.8 pA at code 1), which
-gives the negative figures there. The hold-to-normal difference is -0.04 to +0.16 pA at codes 0, 16 and
-31 at every corner, except -24.9 pA at code 0 at ff_hot.
+The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
+corner: -3.14 to +3.09 pA at tt, -2.71 to +2.67 pA at ss_cold and -3.55 to +3.53 pA at ff_hot. The
+hold-to-normal difference at codes 0, 16 and 31 is -0.026 to +0.070 pA. Each code is still read from one
+period; the two-period agreement is listed as sweep_windows in signoff/pending.
 
-The trim search (trim_search) trims each sample at 0.85 V and then reads the chosen code at 0.2, 0.85 and
-1.5 V from 1 kOhm and 10 MOhm. At tt and ss_cold the windows at 0.85 V read -2.5 to +3.0 pA. The 1 kOhm
-windows at 0.2 and 1.5 V come one period after a step of IN, while the loop needs about eleven periods to
-recover from a step, and read up to 5.8 pA. Two samples (tt 3, ss_cold 2) read a negative capacitance
-at INP from the hold line, so their searches ran to code 31 and code 0 and their sensor resolution is
-infinite. At ff_hot every sample chose code 0, because the hold line was still settling from power-up.
-The clock-stopped reference at 0.85 V is not settled there either: its windows moved by one period
-between this run and the one before, and the 0.85 V figures moved by about 2 pA. The rows on
-iin_trimmed, the trim steps and the range are judged on the extracted core, which is not drawn yet.
+The trim search (trim_search) trims each sample at 0.85 V from the hold-mode line and then reads the
+chosen code in normal mode at 0.85, 0.2 and 1.5 V from 1 kOhm and 10 MOhm, each window from two periods
+that must agree within 0.005 pA. INP's capacitance in hold, measured from a 2 mV step of IN inside two
+holds, read 3.6 to 4.3 pF over the 12 samples. The searches chose codes 14 to 18, except ff_hot sample 3,
+which chose code 0 and read -3.11 pA at 0.85 V. Every search then stopped at a window that had not
+settled: the first 1 kOhm window at 0.85 V in two samples, the 10 MOhm window at 0.85 V six periods after
+the source change in seven (0.21 to 0.35 pA, changing by 0.006 to 0.021 pA a period), and the 1 kOhm
+window at 0.2 V six periods after the step in three (0.43 to 0.86 pA, changing by 0.05 to 0.06 pA a
+period). The loop needs about 18 periods after each change, which CI's hour cannot hold, so signoff
+takes no figure from these runs. The resolution printed before the windows is therefore not taken either.
+
+The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
+code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
+reset node at the first phase (ff_hot, 3.99 V).
+
+The other behaviour a user sees:
+
+- Start-up. ready rises 35 to 54 us after a fast supply ramp, and the phases start 374 us after it,
+  once the clock generator has counted its periods.
+  With a 1 ms ramp ready rises 142 to 421 us before the ramp ends, so the loop starts on a rising
+  supply (ready_ramp in signoff/pending).
+- Load on IN. IN carries the sample-and-hold's input and the comparator's input filter, 4 to 5 pF in
+  all, and the clock-related current above. A comparator strobe kicks IN by about 1 mV through 1 kOhm
+  and by hundreds of millivolts through 10 MOhm (comparator_load in signoff/pending).
+- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after 688 to
+  750 us (`make step` at ss_cold on the first cut, and `signoff sim` runs at tt and ss_cold made while
+  repairing the loop). The loop's output-current limit that shortens this is not
+  in the cell yet (step_kick in signoff/pending).
+- Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
+  trim are not known yet, because the trim search stops before the other levels (trim_level in
+  signoff/pending).
+
+The mismatch run at tt (doc/mc.md, on the cells before the repairs of this run) shows the auto-zero loop
+moving the null correction by up to 7.9 mV while the error settles to 0.1 mV or less in all eight
+seeds, and a code-16 current of -0.07 to +0.61 pA. The block benches at the crossings of the ranges are
+in doc/crossings.md.
 
 ## CPU time
 
 The whole buffer has 396 MOS. A clocked period at tt costs about 1,700 time points and 15 to 19 CPU
-seconds at the voltage benches' tolerances (a 12-period scratch run at tt), and about 3,600 to 4,500 points and 25 to 32 CPU seconds at the
-input-current benches' tolerances (trim_search, tt sample 1 of the run above: 145,264 points over 49
-periods, 22 minutes with the machine loaded). A period before the phases start costs about a fifth of a
-clocked one, and a period with the clock stopped about a twentieth. Four fifths of the points fall in the
-40 ns after each clock edge. The period counts below are sized from these figures: each run spends about
-ten periods on power-up, the start-up gating and the first loop periods, and then one period per code,
-window or condition.
+seconds at the voltage benches' tolerances (a 12-period scratch run at tt), and about 3,600 to 4,500
+points and 25 to 32 CPU seconds at the input-current benches' tolerances. A period before the phases
+start costs about a fifth of a clocked one, and a period with the clock stopped about a twentieth. Four
+fifths of the points fall in the 40 ns after each clock edge, 1,730 after the rising edge and 1,490 after
+the falling one in a period at tt, in clusters of about 300 points within 2 ns at a median step of 6 to
+7 ps.
 
 | Bench | Runs in CI | Periods a run | Tolerances |
 |---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 49, after two comparator staircases | input current, KLU |
+| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then windows until the first unsettled one (32 to 48 in the run above), after two comparator staircases | input current, KLU |
 | trim_sweep | 3 | 65 | input current, KLU |
 | buffer_tran | 9 | 14 | voltage |
 | ac_buffer | 9 | 10, 50 ns step cap | voltage |
-| startup | 3, two ramps each | 15 and 31 | voltage |
+| startup | 3, two ramps each | 14 and 27, 0.25 and 0.1 us step caps | voltage |
 | decision_polarity | 1 | 19 | voltage |
 | ac_integrator | 3 | .ac on three blocks | signoff's |
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
+| untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
 
-The CI run above took 3361 s on 8 cores (56 minutes), and the run before it, of the commit before with
-one period less in each trim search and trim sweep, took 2841 s (47 minutes). Both are under the
-60-minute budget and over the specification's aim of 30 minutes (listed as ci_time in signoff/pending).
-Eight trim searches fill every core for the first 19 to 22 minutes. The other four then run beside the
-three trim sweeps, which take the last 26 to 33 minutes.
+The CI run above took 4000 s on 8 cores (67 minutes), over the 60-minute budget and the specification's
+aim of 30 minutes (ci_time in signoff/pending). For its first 23 minutes other simulations of ours
+(about four single-threaded ngspice runs) shared the machine, and the run before, with one-period windows,
+took 3134 s.
 
 ## Commands
 
