@@ -15,8 +15,14 @@ xmpda folda folda vdd vdd sg13_hv_pmos w=2u l=4u ; high-VSG diode, low gm for th
 xmpdb foldb foldb vdd vdd sg13_hv_pmos w=2u l=4u ; matched to xmpda
 
 * SCALED OUTPUTS
-xmoutn outn folda vdd vdd sg13_hv_pmos w=0.5u l=40u ; 1:40 copy, 0.2 uA, carries the a side
-xmoutp outp foldb vdd vdd sg13_hv_pmos w=0.5u l=40u ; 1:40 copy, 0.2 uA, carries the b side
+* The outputs are a pair on its own 45 nA tail rather than plain 1:40 copies, so a slewing OUT in ph1 gives
+* the integrator at most about 23 nA a side (11 mV of input) instead of 0.16 uA. Errors of a few mV still
+* see the full 4 uS.
+xmlimit limit pbias vdd vdd sg13_hv_pmos w=0.5u l=6u ; 45 nA tail sets the clamp
+xmoutn outn folda limit vdd sg13_hv_pmos w=3u l=10u ; moderate inversion at 23 nA, same gm as the 1:40 copies
+xmoutp outp foldb limit vdd sg13_hv_pmos w=3u l=10u ; matched to xmoutn
+xmrestn outn pbias vdd vdd sg13_hv_pmos w=4.4u l=10u ; 0.19 uA restores the standing 0.2 uA for the stored sinks
+xmrestp outp pbias vdd vdd sg13_hv_pmos w=4.4u l=10u ; matched to xmrestn
 
 * OUTPUT OFFSET STORAGE
 xmstn outn gaten vss vss sg13_hv_nmos w=0.5u l=20u ; stored sink, VGS near 1.05 V at 0.2 uA
@@ -34,6 +40,7 @@ xw4 folda vss cparasitic c=5f
 xw5 foldb vss cparasitic c=5f
 xw6 outp vss cparasitic c=5f
 xw7 outn vss cparasitic c=5f
+xw12 limit vss cparasitic c=5f
 xw8 gatep vss cparasitic c=3f
 xw9 gaten vss cparasitic c=3f
 xw10 a vss cparasitic c=3f

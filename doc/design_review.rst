@@ -285,8 +285,9 @@ figures from `signoff sim` runs named in each row.
        ph1 and the integrator takes it (688 us to recover within 50 uV after 0.2 to 1.5 V at tt, 0.72 mV
        peak period error).
      - M
-     - Tried, not in the cell yet: the offset amplifier's outputs from a pair on a 45 nA tail, which
-       limits the differential current to about 23 nA a side with the gain unchanged (recovery 438, 375
-       and 375 us at tt, ss_cold and ff_hot). buffer_step now prints the peak period error.
-     - buffer_step (`make step`); tests/test_recovery.py
-     - yes, unmet
+     - The offset amplifier's outputs come from a pair on a 45 nA tail, which limits the differential
+       current to about 23 nA a side with the gain unchanged. buffer_step now prints the peak period
+       error.
+     - buffer_step at tt, ss_cold and ff_hot (recovery 438, 375 and 375 us, peak 0.28, 0.16 and
+       0.22 mV, `signoff sim ... buffer_step`); az_loop (G 0.250 at tt); tests/test_recovery.py
+     - yes

@@ -72,6 +72,28 @@ echo "error_uv = $&error_uv"
 echo "error_end_uv = $&error_end_uv"
 echo "nullp_offset_mv = $&nullp_mv"
 
+* NULLING TIME
+* Periods until the error stays within 50 uV of where it ends, from power-up and from the offset step.
+* Sample 159 is the first one after the step.
+let count = 0
+let start_last = 0
+let step_last = 159
+while count < 320
+  if count < 159
+    if abs(samples[count] - samples[158]) > 50e-6
+      let start_last = count + 1
+    end
+  else
+    if abs(samples[count] - samples[319]) > 50e-6
+      let step_last = count + 1
+    end
+  end
+  let count = count + 1
+end
+let step_periods = step_last - 159
+echo "null_start_periods = $&start_last"
+echo "null_step_periods = $&step_periods"
+
 * COMMON MODE
 * Plus is printed just before each ph1 for 16 periods after power-up and after the offset step, when the
 * integration moves plus by half of the move of nullp and the common-mode loop pulls it back to vref.

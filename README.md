@@ -87,9 +87,9 @@ The other behaviour a user sees:
 - Load on IN. IN carries the sample-and-hold's input and the comparator's input filter, 4 to 5 pF in
   all, and the clock-related current above. A comparator strobe kicks IN by about 1 mV through 1 kOhm
   and by hundreds of millivolts through 10 MOhm (comparator_load in signoff/pending).
-- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after 688 to
-  750 us (`make step` at ss_cold on the first cut, and `signoff sim` runs at tt and ss_cold made while
-  repairing the loop). The loop's output-current limit that shortens this is not
+- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after 438,
+  375 and 375 us at tt, ss_cold and ff_hot, with a peak period error of 0.28, 0.16 and 0.22 mV
+  (buffer_step, `signoff sim` runs made while limiting the offset amplifier's output current). The loop's output-current limit that shortens this is not
   in the cell yet (step_kick in signoff/pending).
 - Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
   trim are not known yet, because the trim search stops before the other levels (trim_level in

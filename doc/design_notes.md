@@ -48,14 +48,13 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   deck run by hand) to return within 50 uV,
   with a 0.72 mV peak period error (buffer_step). OUT needs about 16 us to come within 10 mV of IN, and
   over that time the 1:40 output copies put their whole 0.16 uA a side into the integrator, forty times
-  what a 1 mV error gives. We tried outputs from a PMOS pair (3u/10u) on a 45 nA pbias tail, with two
+  what a 1 mV error gives. The outputs are now a PMOS pair (3u/10u) on a 45 nA pbias tail, with two
   0.19 uA pbias sources (4.4u/10u) that keep the stored sinks at 0.2 uA, so the differential output
-  stops near 23 nA a side (11 mV of input) at the same 4 uS. In `signoff sim` runs with the repaired
-  cells of this note, recovery was 438, 375 and 375 us at tt, ss_cold and ff_hot, the peak 0.28, 0.16 and
-  0.22 mV, az_loop's G 0.250, ac_integrator 101.7 to 102.7 deg and buffer_tran met at every corner. A
-  20 mV offset step took 31 periods in place of 28, and the block's own noise rose from 88 to 105
-  nV/rtHz at 10 kHz, from the two restoring sources. The change is not in the cell yet: its CI run did
-  not fit the time left after the run of the other repairs (step_kick in signoff/pending).
+  stops near 23 nA a side (11 mV of input) at the same 4 uS. In `signoff sim` runs recovery is 438, 375
+  and 375 us at tt, ss_cold and ff_hot, the peak 0.28, 0.16 and 0.22 mV, az_loop's G 0.250,
+  ac_integrator 101.7 to 102.7 deg and buffer_tran met at every corner. A 20 mV offset step takes 31
+  periods in place of 28, and the block's own noise rose from 88 to 105 nV/rtHz at 10 kHz, from the two
+  restoring sources.
 
 ## Integrator
 
