@@ -89,8 +89,8 @@ The other behaviour a user sees:
   and by hundreds of millivolts through 10 MOhm (comparator_load in signoff/pending).
 - Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after 438,
   375 and 375 us at tt, ss_cold and ff_hot, with a peak period error of 0.28, 0.16 and 0.22 mV
-  (buffer_step, `signoff sim` runs made while limiting the offset amplifier's output current). The loop's output-current limit that shortens this is not
-  in the cell yet (step_kick in signoff/pending).
+  (buffer_step, `signoff sim` runs made while limiting the offset amplifier's output current on the
+  schematic).
 - Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
   trim are not known yet, because the trim search stops before the other levels (trim_level in
   signoff/pending).
