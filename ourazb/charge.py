@@ -24,7 +24,7 @@ def load_trace(path, columns=2):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) < columns or not all(map(math.isfinite, values)):
+        if len(values) != columns or not all(map(math.isfinite, values)):
             raise MeasurementError(f"{path}:{number}: expected {columns} finite columns")
         rows.append(values)
     if len(rows) < 3:

@@ -41,8 +41,8 @@ def settle(time, vref, ready, supply, ramp_end, final_from, window, band):
 
     # time-weighted, because the steps crowd at the clock edges
     final = time >= final_from
-    span, samples = time[final], vref[final]
-    level = float(np.sum(np.diff(span) * (samples[1:] + samples[:-1])) / 2 / (span[-1] - span[0]))
+    span = time[final]
+    level = float(np.trapezoid(vref[final], span) / (span[-1] - span[0]))
     if not window[0] <= level <= window[1]:
         raise MeasurementError(f"vref ends at {level:.4f} V, outside its window {window[0]:.3f} to {window[1]:.3f} V")
     outside = np.nonzero(np.abs(vref - level) > band * level)[0]

@@ -2,11 +2,10 @@
 
 import itertools
 import re
-from pathlib import Path
 
 import numpy as np
 
-from .charge import MeasurementError
+from .charge import MeasurementError, load_trace
 
 # Terminal count of each device the boosted paths use: MOS d g s b, capacitors and wire loads plus minus.
 TERMINALS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "cap_cmim": 2}
@@ -56,49 +55,33 @@ def device_pairs(text, top, path, ports=None):
     return sorted(pairs)
 
 
-def largest(pairs, traces):
-    """(volts, pair) of the largest |v(a) - v(b)| over time; traces maps a node name to its samples."""
-    worst, where = -1.0, None
+def _peak(pairs, traces):
+    """(volts, pair, sample index) of the largest |v(a) - v(b)|."""
+    worst, where, index = -1.0, None, 0
     for a, b in pairs:
         missing = [node for node in (a, b) if node not in ("0", "gnd") and node not in traces]
         if missing:
             raise MeasurementError(f"no trace of node {missing[0]}")
-        value = float(np.max(np.abs(traces.get(a, 0.0) - traces.get(b, 0.0))))
+        difference = np.abs(traces.get(a, 0.0) - traces.get(b, 0.0))
+        value = float(np.max(difference))
         if not np.isfinite(value):
             raise MeasurementError(f"samples of {a} or {b} are not finite")
         if value > worst:
-            worst, where = value, (a, b)
+            worst, where, index = value, (a, b), int(np.argmax(difference))
     if where is None:
         raise MeasurementError("no device terminals to compare")
-    return worst, where
+    return worst, where, index
 
 
-def _load(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such trace")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * len(names):
-        raise MeasurementError(f"{path}: {data.shape[1]} columns for {len(names)} nodes")
-    return data
-
-
-def load_columns(path, names):
-    """The wrdata file of `names` (each written with its own time column) as {name: samples}."""
-    data = _load(path, names)
-    return {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+def largest(pairs, traces):
+    """(volts, pair) of the largest |v(a) - v(b)| over time; traces maps a node name to its samples."""
+    return _peak(pairs, traces)[:2]
 
 
 def load_timed(path, names):
-    """Like load_columns, with the time column: (time, {name: samples})."""
-    data = _load(path, names)
-    time = data[:, 0]
-    if len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
-        raise MeasurementError(f"{path}: time column is short, not finite or runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    """The wrdata file of `names`, each written with its own time column, as (time, {name: samples})."""
+    time, data = load_trace(path, columns=2 * len(names))
+    return time, {name: data[:, 2 * index] for index, name in enumerate(names)}
 
 
 def largest_between(pairs, time, traces, start, stop):
@@ -106,7 +89,5 @@ def largest_between(pairs, time, traces, start, stop):
     inside = (time >= start) & (time <= stop)
     if not inside.any():
         raise MeasurementError(f"no samples from {start:.6g} to {stop:.6g} s")
-    window = {name: samples[inside] for name, samples in traces.items()}
-    volts, pair = largest(pairs, window)
-    a, b = (window.get(node, 0.0) for node in pair)
-    return volts, pair, float(time[inside][np.argmax(np.abs(a - b))])
+    volts, pair, index = _peak(pairs, {name: samples[inside] for name, samples in traces.items()})
+    return volts, pair, float(time[inside][index])

@@ -54,9 +54,9 @@ def test_missing_subcircuit_fails():
 
 def test_garbled_columns_fail(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text("0 1 0 2\n1e-9 1.5 1e-9\n")
+    path.write_text("0 1 0 2\n1e-9 1.5 1e-9\n2e-9 1.5 2e-9 2\n")
     with pytest.raises(MeasurementError):
-        terminals.load_columns(path, ["a", "b"])
+        terminals.load_timed(path, ["a", "b"])
 
 
 def test_largest_between_keeps_to_its_window():
@@ -80,11 +80,11 @@ def test_not_finite_fails():
 
 def test_timed_columns(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text("0 1.0 0 2.0\n1e-9 1.5 1e-9 2.5\n")
+    path.write_text("0 1.0 0 2.0\n1e-9 1.5 1e-9 2.5\n2e-9 1.2 2e-9 3.0\n")
     time, traces = terminals.load_timed(path, ["a", "b"])
-    assert list(time) == [0.0, 1e-9]
-    assert list(traces["b"]) == [2.0, 2.5]
-    path.write_text("1e-9 1.0 1e-9 2.0\n0 1.5 0 2.5\n")
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert list(traces["b"]) == [2.0, 2.5, 3.0]
+    path.write_text("1e-9 1.0 1e-9 2.0\n0 1.5 0 2.5\n2e-9 1.2 2e-9 3.0\n")
     with pytest.raises(MeasurementError):
         terminals.load_timed(path, ["a", "b"])
     with pytest.raises(MeasurementError):
