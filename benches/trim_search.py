@@ -10,13 +10,14 @@ from ourazb import bench, charge, hold, sensor
 LEVELS = (hold.VIN_TRIM, 0.2, 1.5)
 SAVED = ["qm", "xdut.inp", "in", "out"]
 
-# Periods of each normal-mode window, and the periods it waits first. The loop removes about a quarter of
-# an error a period, so after a step of IN it needs about 18 periods before two periods agree within
-# 0.005 pA. CI's time holds SETTLE_STEP at 6, and the bench fails at the first window that has not settled.
+# Periods of each normal-mode window, and the periods it waits first. The loop removes about half of an
+# error a period, and IN's capacitance through 10 MOhm keeps about 0.55 of its own, so two periods agree
+# within 0.005 pA about 8 periods after a step of IN or a change of source. The bench fails at the first
+# window that has not settled.
 WINDOW = 2
-SETTLE_LINE = 1      # the trim level follows the line at the same IN
-SETTLE_HIGH = 6      # 10 MOhm with about 7 pF on IN is 1.1 periods, and the loop then follows
-SETTLE_STEP = 6
+SETTLE_LINE = 3      # the trim level follows the line at the same IN, after the code change
+SETTLE_HIGH = 8
+SETTLE_STEP = 8
 SETTLE_STOPPED = 2
 
 

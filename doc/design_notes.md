@@ -71,6 +71,15 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - `ac_integrator` found a false 45 Hz crossover and a wrong operating point, because nothing gave the
   Cint node a DC path. A second choke closes the DC loop and the last crossing is taken.
 
+- With Cint at 12 pF the loop gain was 0.24 to 0.25 a period, and after any change of IN or of the
+  source the input current needed about 18 periods before two periods agreed within 0.005 pA, more than
+  the trim search can wait in CI. Cint and Cref are now 4.5 pF. In the az_loop block bench G reads 0.56
+  at tt and 0.48 at ss_cold (0.51 and 0.44 after the offset step), and 0.41 from power-up and 0.59 after
+  the step at ff_hot. The loop nulls an offset step within 50 uV in 7, 8 and 6 periods at tt, ss_cold and
+  ff_hot (18 before), and the residual stays at 3 to 6 uV. At tt buffer_step recovers in 250 us (438
+  before) with the same 0.27 mV peak, and ac_integrator keeps 101.7 deg. A 6 pF step in between gave
+  G = 0.44 at tt and 0.38 at ss_cold.
+
 ## Switch core
 
 - The first sweep took 3 M time points, because `tran 0.1n` caps the step at 0.1 ns. The step limit now
