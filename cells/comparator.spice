@@ -25,6 +25,10 @@ Xfilter_cr right_gate vss cap_cmim w=52u l=52u ; matches filter_cl
 * STRONGARM LATCH
 * PMOS input pair so that inputs down to 0.2 V keep the pair on; the reset pulls every internal node to vss.
 Xtail tail strobeb vdd vdd sg13_hv_pmos w=1u l=16u ; about 10 uA, keeps the pair near weak inversion so its channel charge and kickback stay small
+* Between strobes the tail is parked at vss. Left floating, it rested a threshold above the inputs, and
+* after a step of IN it relaxed through the pair's subthreshold current for tens of periods, drawing a
+* slowly falling current from IN through the gates.
+Xtail_park tail strobeb vss vss sg13_hv_nmos w=1u l=0.5u ; parks the tail so the pair is off with fixed terminals
 Xinput_l xl left_gate tail vdd sg13_hv_pmos w=100u ng=10 l=4u ; 400 um2 for 0.3 mV pair sigma
 Xinput_r xr right_gate tail vdd sg13_hv_pmos w=100u ng=10 l=4u ; matches input_l
 Xlatch_pl outl outr xl vdd sg13_hv_pmos w=4u l=1u ; cascode of the regenerative pair, longer for matching

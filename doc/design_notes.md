@@ -142,6 +142,16 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   1 kOhm and the OUT side is stiff. A current-limited tail and equal RC filters on both inputs fixed it.
   The filters put 4 to 5 pF on IN, and a strobe kicks IN by about 1 mV through 1 kOhm and by hundreds of
   millivolts through 10 MOhm. Not fixed in the first cut.
+- With the faster loop the trim search at tt got through both 0.85 V windows and then stopped at the
+  1 kOhm window at 0.2 V. One period after the 0.65 V step IN drew 4.1 pA, and nine periods later still
+  0.70 pA, falling as a power of time rather than exponentially, while OUT minus IN had settled to
+  16 uV. The same tail came with the clock stopped. Between strobes the latch's tail device is off, and
+  the PMOS pair's common source floated a threshold above the inputs (1.55 V at 0.85 V). The step pulled
+  it to 1.21 V, and it then crept down through the pair's subthreshold current (1.196, 1.187, 1.180 V in
+  the following periods), the charge coming from IN through the gates. An NMOS now parks the tail at vss
+  between strobes. In the same clock-stopped run the current after the step then reads 0.0300, 0.0299
+  and 0.0297 pA. In comparator_tran at tt the decisions and polarity are unchanged, the delay is 160 ns in
+  place of 148 ns and the kick 1.06 mV in place of 1.04 mV.
 
 ## Whole buffer
 
