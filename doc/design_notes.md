@@ -214,7 +214,9 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - At ff_hot the whole buffer is still settling long after power-up: the trim sweep's input current at
   code 0 was 21 pA fourteen periods after the ramp and fell by about e every 2.5 periods, the settled
   error at 0.85 V was 8.5 mV after fourteen periods, and vref left its 2 % band 406 us after the ramp.
-  Not mended yet; all three stand in signoff/pending.
+  The integrator's common-mode loop and the filtered vref tap mended all three: in the next CI run the
+  settled error at ff_hot and 0.85 V was 0.012 mV, and the trim sweep there ran monotonic from -3.55 to
+  +3.53 pA.
 
 ## CPU time
 
