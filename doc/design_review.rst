@@ -291,3 +291,40 @@ figures from `signoff sim` runs named in each row.
      - buffer_step at tt, ss_cold and ff_hot (recovery 438, 375 and 375 us, peak 0.28, 0.16 and
        0.22 mV, `signoff sim ... buffer_step`); az_loop (G 0.250 at tt); tests/test_recovery.py
      - yes
+
+Later findings
+--------------
+
+Found while closing the corners, each from a run named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 4 28 20 10
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - With Cint at 12 pF the auto-zero loop gains 0.25 a period, so after a step of IN or a change of
+       source the input current needs about 18 periods before two periods agree within 0.005 pA, and
+       every trim search in CI stopped at an unsettled window.
+     - S
+     - Cint and Cref are 4.5 pF: G is 0.56, 0.48 and 0.59 at tt, ss_cold and ff_hot in the az_loop block
+       bench, an offset step is nulled within 50 uV in 6 to 8 periods, and the trim search waits 8
+       periods after each change.
+     - az_loop (block bench at tt, ss_cold and ff_hot); buffer_step at tt (250 us); trim_search
+     - yes
+   * - L2
+     - Between strobes the comparator's tail device is off and the PMOS pair's common source floats a
+       threshold above the inputs. After a step of IN it creeps down through the pair's subthreshold
+       current and draws a current from IN that falls as a power of time (4.1 pA one period after a
+       0.65 V step at tt, 0.70 pA nine periods later), with the clock running or stopped.
+     - S
+     - An NMOS parks the tail at vss between strobes (0.0300 to 0.0297 pA in the same clock-stopped
+       run).
+     - A clock-stopped whole-buffer run with a step of IN (made by hand, not kept as a bench);
+       trim_search's 0.2 V and 1.5 V windows; comparator_tran at tt
+     - partly
