@@ -31,8 +31,10 @@ Plan review
      - Dummies switched on the same phase as S3 share their charge between A and B and trim nothing.
      - S
      - Three phases, ph3 (S3) inside ph2 (dummies) by at least 5 ns at both edges.
-     - trim_sweep at every corner with the real clock generator; planted fault that removes the nesting
-     - bench yes, fault no
+     - trim_sweep at every corner with the real clock generator; the planted fault
+       tests/faults/nesting_removed.patch (ph3 ends one delay after ph2), which gave step_min_pa
+       -0.0067 pA against 0.193 pA in trim_sweep at tt. It runs with `signoff run --release` only.
+     - yes (fault with --release only)
    * - DR3
      - Slow gate edges split the switch charge unequally and give a built-in current of 1.4 to 3.2 pA.
      - S
@@ -73,8 +75,9 @@ Plan review
      - HOLD and STROBE on the phase edges keep a skew-dependent INP step.
      - S
      - HOLD, STROBE and SWAP are retimed to one point in the middle of ph2.
-     - hold-mode run with HOLD skewed by 20 ns
-     - no
+     - benches/blocks/hold_skew.sp at ss_cold and ff_hot, HOLD moved by -20, 0 and +20 ns against the
+       rising clk edge (block level, schematic, run by hand)
+     - yes, not in CI
    * - DR10
      - Default tolerances cannot resolve 0.01 pA, and the CPU time was not budgeted.
      - M
