@@ -3,6 +3,7 @@ CONFIG := signoff/ourazb.toml
 BUILD  := build
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= python3
 
 corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
@@ -29,7 +30,7 @@ mc: venv
 crossings: venv
 	CORES=$(or $(CORES),8) $(PYTHON) -m ourazb.crossings $(BUILD)/crossings $(DECKS)
 
-test: venv pytest sar-bench signoff
+test: venv pytest sar-bench layout signoff
 
 venv: $(VENV)/.done
 
@@ -49,7 +50,7 @@ $(BUILD)/sar/trim_sar_tb.vvp: rtl/trim_sar.sv tb/trim_sar_tb.sv
 sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
 	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
 
-signoff: venv
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
@@ -57,8 +58,19 @@ signoff: venv
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
+# LAYOUT
+# The core is drawn with the PDK's PCells, which need KLayout's own Python.
+$(BUILD)/layout/switch_core.gds: layout/switch_core.py
+	$(PYTHON_EXE) layout/switch_core.py
+
+layout: $(BUILD)/layout/switch_core.gds
+
+pex: layout
+	signoff extract signoff/switch_core.toml switch_core
+	signoff sim signoff/switch_core.toml switch_core_tran --corner $(corner_name) --out $(BUILD)/signoff/pex
+
 # LATER WORK
-layout pex trim model datasheet:
+trim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

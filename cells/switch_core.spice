@@ -1,6 +1,8 @@
 .subckt switch_core vdd vss inp out a b ph1 ph1b ph2 ph2b ph3 ph3b code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
 * The complementary phase inputs are left unused. Each driver derives its reset
 * gate from its own clock line, so reset and boost can never overlap.
+* The core is drawn, so its wire loads come from the extracted layout and are
+* not estimated here.
 
 * INPUT SWITCHES
 xs1 inp gate1 a vss sg13_hv_nmos w=1u l=0.5u ; 5.4 kOhm at VGS 1.5 V with 1.5 V body bias, 2 fC channel
@@ -16,8 +18,6 @@ xph1_buffer1 ph1 ph1_inverted vdd vss switch_core_inverter wn=1u wp=2.5u ; light
 xph1_buffer2 ph1_inverted ph1_local vdd vss switch_core_inverter wn=2u wp=5u ; fan-out 2
 xph1_buffer3 ph1_local clock1_inverted vdd vss switch_core_inverter wn=3u wp=7.5u ; fan-out 3 into the output stage and ten bit gates
 xph1_buffer4 clock1_inverted clock1 vdd vss switch_core_inverter wn=8u wp=20u ; 0.4 ns gate edge at tt, kept slow enough to limit rail bounce
-xwire_clock1 clock1 vss cparasitic c=15f
-xwire_clock1_inverted clock1_inverted vss cparasitic c=10f
 
 * PH1 DRIVERS
 xdriver1 clock1 ph1_local out gate1 vdd vss switch_core_boost side_boost=11.5u side_ground=11.35u ; r 0.50
@@ -47,8 +47,6 @@ xph2_buffer1 ph2 ph2_inverted vdd vss switch_core_inverter wn=1u wp=2.5u ; as ph
 xph2_buffer2 ph2_inverted ph2_local vdd vss switch_core_inverter wn=2u wp=5u ; as ph1
 xph2_buffer3 ph2_local clock2_inverted vdd vss switch_core_inverter wn=3u wp=7.5u ; as ph1
 xph2_buffer4 clock2_inverted clock2 vdd vss switch_core_inverter wn=8u wp=20u ; as ph1, equal delay keeps ph3 nested
-xwire_clock2 clock2 vss cparasitic c=15f
-xwire_clock2_inverted clock2_inverted vss cparasitic c=10f
 
 * DUMMY DRIVERS
 * Boost and ground capacitors are set so that r is 0.50 at mid code with the
@@ -95,11 +93,6 @@ xunit1_2d gate_dummy1 plate1_2 cap_cmim w=1.2u l=1.2u
 xunit1_1a gate_dummy1 plate1_1 cap_cmim w=1.2u l=1.2u
 xunit1_1b gate_dummy1 plate1_1 cap_cmim w=1.2u l=1.2u
 xunit1_0a gate_dummy1 plate1_0 cap_cmim w=1.2u l=1.2u
-xwire_plate1_4 plate1_4 vss cparasitic c=4f
-xwire_plate1_3 plate1_3 vss cparasitic c=3f
-xwire_plate1_2 plate1_2 vss cparasitic c=2f
-xwire_plate1_1 plate1_1 vss cparasitic c=1f
-xwire_plate1_0 plate1_0 vss cparasitic c=1f
 
 * DUMMY2 TRIM DAC
 * Takes the complement code, so the sum of lifted units on clock2 stays 31.
@@ -139,27 +132,15 @@ xunit2_2d gate_dummy2 plate2_2 cap_cmim w=1.2u l=1.2u
 xunit2_1a gate_dummy2 plate2_1 cap_cmim w=1.2u l=1.2u
 xunit2_1b gate_dummy2 plate2_1 cap_cmim w=1.2u l=1.2u
 xunit2_0a gate_dummy2 plate2_0 cap_cmim w=1.2u l=1.2u
-xwire_plate2_4 plate2_4 vss cparasitic c=4f
-xwire_plate2_3 plate2_3 vss cparasitic c=3f
-xwire_plate2_2 plate2_2 vss cparasitic c=2f
-xwire_plate2_1 plate2_1 vss cparasitic c=1f
-xwire_plate2_0 plate2_0 vss cparasitic c=1f
 
 * PH3 CLOCK LINE
 xph3_buffer1 ph3 ph3_inverted vdd vss switch_core_inverter wn=1u wp=2.5u ; as ph1
 xph3_buffer2 ph3_inverted ph3_local vdd vss switch_core_inverter wn=2u wp=5u ; as ph1
 xph3_buffer3 ph3_local clock3_inverted vdd vss switch_core_inverter wn=3u wp=7.5u ; as ph1
 xph3_buffer4 clock3_inverted clock3 vdd vss switch_core_inverter wn=8u wp=20u ; as ph1, same delay as the dummy line
-xwire_clock3 clock3 vss cparasitic c=10f
 
 * PH3 DRIVER
 xdriver3 clock3 ph3_local out gate3 vdd vss switch_core_boost side_boost=11.5u side_ground=11.35u ; as s1
-
-* SIGNAL WIRES
-xwire_inp inp vss cparasitic c=5f
-xwire_out out vss cparasitic c=5f
-xwire_a a vss cparasitic c=5f
-xwire_b b vss cparasitic c=5f
 .ends switch_core
 
 .subckt switch_core_boost clock enable out gate vdd vss side_boost=11.5u side_ground=11.35u
@@ -170,8 +151,6 @@ xboost gate clock cap_cmim w={side_boost} l={side_boost} ; set by the caller
 xground gate vss cap_cmim w={side_ground} l={side_ground} ; set by the caller
 xreset_gate enable clock reset vdd vss switch_core_nor wn=2u wp=5u ; break before make, holds reset low against the gate kick
 xreset gate reset out vss sg13_hv_nmos w=0.5u l=0.5u ; resets in ns, adds 0.5 fF to the gate node
-xwire_gate gate vss cparasitic c=3f
-xwire_reset reset vss cparasitic c=2f
 .ends switch_core_boost
 
 .subckt switch_core_inverter in out vdd vss wn=1u wp=2.5u

@@ -136,12 +136,14 @@ took 3134 s.
 | `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step): recovery time and peak error; it has no row and CI does not run it |
 | `make mc SEEDS=8` | buffer_tran and the code-16 current (untrimmed) over fixed mismatch seeds at tt, tabled per seed (doc/mc.md) |
 | `make crossings` | every development bench of benches/blocks at the crossings of the ranges (doc/crossings.md) |
+| `make layout` | draws the switch core from layout/switch_core.py into build/layout/switch_core.gds (KLayout's Python, $PYTHON_EXE) |
+| `make pex` | extracts the drawn core into build/extracted/ and runs its block bench on it at one corner: `make pex CORNER=ff` |
 
 All set up their own Python environment (.venv) from requirements.txt. CI runs `bash .ci/run`, which
 installs the Debian packages it needs and runs `make test`.
 
-`make layout`, `make pex`, `make trim`, `make model` and `make datasheet` are not built yet. They exit
-with an error and stand in signoff/pending.
+`make trim`, `make model` and `make datasheet` are not built yet. They exit with an error and stand in
+signoff/pending.
 
 ## Tools
 
@@ -156,6 +158,7 @@ that failed stands in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; cells/ourazb.spice is the top level |
+| layout/ | the klayout.db script that draws the switch core, and the one that renders its picture |
 | rtl/, tb/ | the SAR sequencer and its self-checking Icarus testbench |
 | benches/ | signoff benches: ngspice decks and Python command benches that build their decks |
 | benches/blocks/ | development benches of single blocks, run at the crossings by `make crossings` |
