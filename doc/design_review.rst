@@ -331,3 +331,10 @@ Found while closing the corners, each from a run named in the row.
      - A clock-stopped whole-buffer run with a step of IN (made by hand, not kept as a bench);
        trim_search's 0.2 V and 1.5 V windows; comparator_tran at tt
      - partly
+   * - L3
+     - On the extracted core the largest trim step is 0.475 pA at tt (code 15 to 16) against the 0.4 pA
+       limit, because the DAC's plate tracks couple into the dummy gates and into each other.
+     - M
+     - None yet. The bit tracks should run away from the top-plate strips with a shield between bits.
+     - trim_sweep on the extracted core at every corner (CI)
+     - yes, failing

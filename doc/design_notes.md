@@ -218,6 +218,26 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   settled error at ff_hot and 0.85 V was 0.012 mV, and the trim sweep there ran monotonic from -3.55 to
   +3.53 pA.
 
+## Layout
+
+The switch core is drawn by layout/switch_core.py with the kit's PCells. Every device terminal rises to a
+Metal3 channel track of its net. S1, S2 and the dummies are an exact mirror about S3, a and b share one
+shielded track, and the DAC array runs in columns ABBA ABBA between two columns of dummy units, with a
+shorted dummy unit at each end of every column. The core measures 27,964 um2 with 1,247 fF of extracted
+wiring, passes the kit's DRC and matches its schematic (`signoff run signoff/switch_core.toml`).
+
+- The first drawing, one track per net in order of appearance, gave +40.5 pA at code 16 in
+  switch_core_tran at tt. The next gave -7.1 pA, and its span (-13.6 pA at code 0, -1.1 pA at code 31)
+  did not reach zero. a and b had unequal wiring to the dummy gates (1.23 against 1.50 fF), and the clock
+  lines carried about 150 fF each against the 10 fF estimate; scratch runs without the gate wiring or
+  without the clock wiring each halved the error. With the mirror drawn exactly and the gate risers off
+  the drain side, code 16 reads -0.092, -0.053 and -0.129 pA at tt, ss_cold and ff_hot.
+- On the extracted core the largest trim step is 0.475 pA at tt (code 15 to 16) against 0.205 pA on
+  the schematic, and the smallest 0.309 pA (trim_sweep at tt, run by hand with the 12 pF integrator).
+  The plate tracks couple into the dummy gates (6.3 and 6.6 fF on bit 4) and into each other (about
+  35 fF between bits 3 and 4). With the plate wiring removed in a scratch run the 15 to 16 step is
+  0.31 pA, still above the schematic's. Not mended yet.
+
 ## CPU time
 
 We measured where the time of a whole-buffer run goes with a 12-period transient at tt (`.option acct`,
