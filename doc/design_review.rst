@@ -76,7 +76,8 @@ Plan review
      - S
      - HOLD, STROBE and SWAP are retimed to one point in the middle of ph2.
      - benches/blocks/hold_skew.sp at ss_cold and ff_hot, HOLD moved by -20, 0 and +20 ns against the
-       rising clk edge (block level, schematic, run by hand)
+       rising clk edge (block level, schematic, run by hand): the held INP step changes by at most
+       0.0001 mV against the 0.1 mV limit
      - yes, not in CI
    * - DR10
      - Default tolerances cannot resolve 0.01 pA, and the CPU time was not budgeted.
