@@ -134,13 +134,13 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   lower middle node. The worst terminal pair is 3.39 V at tt, 3.09 V at ss_cold and 3.71 V at ff_hot,
   where reset_b dips 0.107 V below vss at the ph2 edges. Ten fF on reset_b, other clamp sizes and a
   swapped pass chain each moved the pedestal by 0.01 to 0.13 mV for less than 15 mV, so the ff_hot
-  excess stays open.- benches/blocks/hold_skew.sp moves HOLD by -20, 0 and +20 ns against the rising clk edge, with the
+  excess stays open.
+- benches/blocks/hold_skew.sp moves HOLD by -20, 0 and +20 ns against the rising clk edge, with the
   offset amplifier and integrator on A and B and the null input on vref. The retimed hold edge lands at
   the same time in all three runs, 12.9 us (ss_cold) and 10.1 us (ff_hot) from the nearer ph2 edge, and
   the INP step into hold (0.037 and 0.013 mV) changes by at most 0.0001 mV (schematic, run by hand).
   An earlier version of the deck took the level shifter's output crossing half the supply during the
   ramp as HOLD's edge at ss_cold; it now looks for the edge from 100 us on.
-
 
 ## Comparator
 
