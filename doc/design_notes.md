@@ -116,6 +116,14 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - The dynamic retime hold output came up at 0.9 V and drew 30 uA until the first tick. 20 fF on each
   flop output and 40 fF more on hold fixed it.
 
+- The planted fault tests/faults/nesting_removed.patch wires the ph3 gate's first input to late2 in
+  place of gclock, so ph3 ends 12.6 to 14.9 ns after ph2 (clock_phases at the three corners) where it
+  should end 11.5 to 13.9 ns before it. The dummies then release their charge while S3 still joins A
+  and B, and the trim does nothing: trim_sweep at tt on the schematic gave a span of 0.02 pA from code 0
+  to code 31 and step_min_pa -0.0067 pA against 0.193 pA without the fault. Taking ph3 from late1
+  (ending with ph2) barely moved the span (-3.10 to +3.01 pA in a scratch block run), so the fault is
+  the later tap. It reruns trim_sweep at every corner and runs with `signoff run --release` only.
+
 ## Sample-and-hold
 
 - r was 0.56 at ss_cold. SW2 went from 12 to 6 um and the park capacitor grew.
