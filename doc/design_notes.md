@@ -115,7 +115,6 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   MIM caps there caused "timestep too small"; MOS gate caps fixed both.
 - The dynamic retime hold output came up at 0.9 V and drew 30 uA until the first tick. 20 fF on each
   flop output and 40 fF more on hold fixed it.
-
 - The planted fault tests/faults/nesting_removed.patch wires the ph3 gate's first input to late2 in
   place of gclock, so ph3 ends 12.6 to 14.9 ns after ph2 (clock_phases at the three corners) where it
   should end 11.5 to 13.9 ns before it. The dummies then release their charge while S3 still joins A
