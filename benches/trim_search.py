@@ -12,12 +12,13 @@ SAVED = ["qm", "xdut.inp", "in", "out"]
 
 # Periods of each normal-mode window, and the periods it waits first. The loop removes about half of an
 # error a period, and IN's capacitance through 10 MOhm keeps about 0.55 of its own, so two periods agree
-# within 0.005 pA about 8 periods after a step of IN or a change of source. The bench fails at the first
-# window that has not settled.
+# within 0.005 pA about 8 periods after a change of source. After a step of IN the current still crept by
+# 0.005 to 0.008 pA a period 8 periods on at tt, so the steps get 11. The bench fails at the first window
+# that has not settled.
 WINDOW = 2
 SETTLE_LINE = 3      # the trim level follows the line at the same IN, after the code change
 SETTLE_HIGH = 8
-SETTLE_STEP = 8
+SETTLE_STEP = 11
 SETTLE_STOPPED = 2
 
 
