@@ -97,7 +97,8 @@ def main():
     schedule, tests, steps, pause, windows, stopped = plan()
     names = bench.vectors(SAVED)
 
-    with inputs.session("search", "ourazb trim search", bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)) as run:
+    with inputs.session("search", "ourazb trim search", bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS),
+                        seconds=6000) as run:
         run.command(f"save {names}", f"stop when time > {pause * bench.PERIOD:.9g}", bench.transient(schedule),
                     f"wrdata line.txt {names}")
         time, nodes = bench.traces(inputs.folder, SAVED, "line.txt")

@@ -37,7 +37,8 @@ def main():
     inputs = bench.Inputs.from_environment()
     schedule, windows, held, stopped = plan()
     saved = ["qm", "xdut.inp", "in", "out"]
-    inputs.simulate("trim_sweep", "ourazb trim sweep at 0.85 V", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.CHARGE_OPTIONS))
+    inputs.simulate("trim_sweep", "ourazb trim sweep at 0.85 V", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.CHARGE_OPTIONS),
+                    seconds=4800)
     time, nodes = bench.traces(inputs.folder, saved)
     meter = nodes["qm"]
 
