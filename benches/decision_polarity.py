@@ -1,5 +1,5 @@
-"""DECISION on transistors against the trim logic's rule: with INP held, IN is moved above and then below
-OUT, and each is strobed at both SWAP levels."""
+"""DECISION on transistors against the trim logic's rule: with INP held and the comparator's offset stored,
+IN is moved above and then below OUT, and each is strobed at both SWAP levels."""
 
 
 import numpy as np
@@ -9,23 +9,30 @@ from ourazb import bench, sensor
 VIN = 0.85
 STEP = 2e-3
 SETTLE = 9
+RELEASE = 9       # HOLD is retimed about 0.7 periods late, and the preamplifier leaves reset 8 ticks later
 
 
 def plan():
+    """Each decision is a window in small: SWAP is set while HOLD is low, HOLD rises, and once the
+    preamplifier has left reset IN moves and STROBE follows. HOLD then falls and IN returns, so INP
+    samples it again before the next decision."""
     schedule = bench.Schedule()
     schedule.add("code", 0, 16)
     schedule.add("vin", 0, VIN)
     schedule.add("hold", 0, 0)
-    schedule.add("hold", SETTLE, 1)
-    period, reads = SETTLE + 1, []
+    period, reads = SETTLE, []
     for offset in (STEP, -STEP):
-        schedule.add("vin", period, VIN + offset)
         for swap in (0, 1):
             schedule.add("swap", period, swap)
-            schedule.add("strobe", period + 1, 1)
-            schedule.add("strobe", period + 2, 0)
-            reads.append((offset, swap, period + 2))
-            period += 2
+            schedule.add("hold", period + 1, 1)
+            moved = period + 1 + RELEASE
+            schedule.add("vin", moved, VIN + offset)
+            schedule.add("strobe", moved + 1, 1)
+            schedule.add("strobe", moved + 2, 0)
+            schedule.add("hold", moved + 2, 0)
+            schedule.add("vin", moved + 2, VIN)
+            reads.append((offset, swap, moved + 2))
+            period = moved + 3
     schedule.periods = period + 1
     return schedule, reads
 

@@ -14,7 +14,7 @@ xshift_swap vdd vlogic vss swap swapin swapinb level_shifter
 * BIAS AND CLOCKS
 xbias vdd vss nbias pbias vref ready bias_reference
 xclock vdd vss clock ready ph1 ph1b ph2 ph2b ph3 ph3b clock_generator
-xretime vdd vss ph2 nbias holdin strobein swapin holdr holdrb stroberet swapr retime
+xretime vdd vss ph2 nbias holdin strobein swapin holdr holdrb stroberet swapr release retime
 
 * INPUT NETWORK
 xsample vdd vss in inp out holdr holdrb ph2 ph3 sample_hold
@@ -27,7 +27,7 @@ xoffset vdd vss a b azp azn ph1 ph3 nbias pbias offset_amplifier
 xintegrator vdd vss azp azn nullp vref ph1 nbias pbias integrator
 
 * DRIFT SENSOR
-xcompare vdd vss out in stroberet swapr decided comparator
+xcompare vdd vss out in stroberet swapr release pbias decided comparator
 xshift_decision vdd vlogic vss decided decision level_down
 
 * WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt retime vdd vss ph2 nbias hold strobe swap holdr holdrb stroberet swapr
+.subckt retime vdd vss ph2 nbias hold strobe swap holdr holdrb stroberet swapr release
 
 * RAMP FROM THE START OF PH2
 Xprecharge ramp ph2 vdd vdd sg13_hv_pmos w=2u l=0.5u ; holds the ramp at vdd outside ph2
@@ -22,6 +22,20 @@ Xhold_flop hold holdq tick tickb vdd vss retime_flop
 Xstrobe_flop strobe stroberet tick tickb vdd vss retime_flop
 Xswap_flop swap swapr tick tickb vdd vss retime_flop
 
+* RELEASE COUNT
+* A chain of eight flops, each gated by holdr, rises at the eighth tick after hold and clears at the tick
+* after hold falls, whatever the length of the hold. The chain hangs on the static holdr: its gates on the
+* dynamic holdq lifted it at power-up, and the hold buffers then drew 166 uA until the first tick.
+Xcount1 holdr holdr count1 tick tickb vdd vss retime_gated_flop
+Xcount2 count1 holdr count2 tick tickb vdd vss retime_gated_flop
+Xcount3 count2 holdr count3 tick tickb vdd vss retime_gated_flop
+Xcount4 count3 holdr count4 tick tickb vdd vss retime_gated_flop
+Xcount5 count4 holdr count5 tick tickb vdd vss retime_gated_flop
+Xcount6 count5 holdr count6 tick tickb vdd vss retime_gated_flop
+Xcount7 count6 holdr count7 tick tickb vdd vss retime_gated_flop
+Xcount8 count7 holdr release tick tickb vdd vss retime_gated_flop
+Xrelease_power_up release vss cap_cmim w=3.65u l=3.65u ; 20 fF, release comes up low like the other flops
+
 * HOLD BUFFERS
 * hold drives the sample-and-hold plates, so both of its polarities are static and strong. The extra
 * power-up cap keeps holdq below the nmos threshold until the first tick; with the flop's 20 fF alone the
@@ -43,6 +57,7 @@ Xwire_holdr holdr vss cparasitic c=10f
 Xwire_holdrb holdrb vss cparasitic c=10f
 Xwire_stroberet stroberet vss cparasitic c=10f
 Xwire_swapr swapr vss cparasitic c=10f
+Xwire_release release vss cparasitic c=10f
 .ends retime
 
 * Clocked-CMOS master-slave flip-flop, rising edge of tick. q is dynamic while tick is low (about 45 us)
@@ -61,3 +76,19 @@ Xslave_nd slave_n master vss vss sg13_hv_nmos w=1u l=0.5u ; slave, drives about 
 Xpower_up q vss cap_cmim w=3.65u l=3.65u ; 20 fF against the well and junction coupling at power-up
 Xwire_master master vss cparasitic c=3f
 .ends retime_flop
+
+* The same flop with its master a clocked NAND of d and enable, so q clears at the next tick once enable is low.
+.subckt retime_gated_flop d enable q tick tickb vdd vss
+Xmaster_pd master_p d vdd vdd sg13_hv_pmos w=1u l=0.5u ; master, open while tick low
+Xmaster_pe master_p enable vdd vdd sg13_hv_pmos w=1u l=0.5u ; master, open while tick low
+Xmaster_pc master tick master_p vdd sg13_hv_pmos w=1u l=0.5u ; master, open while tick low
+Xmaster_nc master tickb master_n vss sg13_hv_nmos w=1u l=0.5u ; master, open while tick low
+Xmaster_nd master_n d master_e vss sg13_hv_nmos w=1u l=0.5u ; master, open while tick low
+Xmaster_ne master_e enable vss vss sg13_hv_nmos w=1u l=0.5u ; master, open while tick low
+Xslave_pd slave_p master vdd vdd sg13_hv_pmos w=1u l=0.5u ; slave, drives the next flop
+Xslave_pc q tickb slave_p vdd sg13_hv_pmos w=1u l=0.5u ; slave, drives the next flop
+Xslave_nc q tick slave_n vss sg13_hv_nmos w=1u l=0.5u ; slave, drives the next flop
+Xslave_nd slave_n master vss vss sg13_hv_nmos w=1u l=0.5u ; slave, drives the next flop
+Xwire_master master vss cparasitic c=3f
+Xwire_q q vss cparasitic c=3f
+.ends retime_gated_flop

@@ -8,9 +8,11 @@ VIN_TRIM = 0.85
 SETTLE = 10
 LINE_CODES = (0, 16, 31)
 SHORT, LONG = 1, 2        # held periods of the two holds at each code
-COMPARATOR_STEP = 50e-6
-COMPARATOR_COARSE = 250e-6
-COMPARATOR_SPAN = 3e-3
+COMPARATOR_STEP = 10e-6
+COMPARATOR_COARSE = 100e-6
+COMPARATOR_SPAN = 1e-3    # the stored offset leaves tens of uV; a wider threshold is a fault
+STAIR_CYCLE = 400e-6      # one staircase decision
+STAIR_RESET = 100e-6      # reset before each release; the preamplifier then has 270 us, about its time constant
 NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
 STEP_V = 2e-3             # IN step inside a hold for the capacitance test
 CAPACITANCE_RANGE = (1e-12, 15e-12)  # CH is 2 pF; outside this INP is not what was drawn
@@ -89,40 +91,47 @@ def line_figures(time, nodes, tests):
 
 def staircase(inputs, first, second, name):
     """The comparator's decisions at each input difference, the first list at swap 0, the second at swap 1.
-    Each list is led by a decision at the low end of the span, which is dropped: the first decision after
-    the start or after a swap came one fine step off in a run near the threshold."""
+    Each decision is a window in small: the preamplifier stores a zero difference, leaves reset, and the
+    latch decides after the difference is applied. Each list is led by a decision at the low end of the
+    span, which is dropped, so that the first decision after the start or after a swap is never read."""
     lead = [-COMPARATOR_SPAN]
     steps = np.concatenate([lead, first, lead, second])
-    cycle = 4e-6  # the comparator's input filters settle in about 0.4 us
-    points, swaps, strobes = [], [], []
+    points, swaps, releases, strobes = [], [], [], []
     for index, difference in enumerate(steps):
-        start = index * cycle
-        points += [(start + 1e-9, difference), (start + cycle, difference)]
+        start = index * STAIR_CYCLE
+        release, applied, strobe = start + STAIR_RESET, start + STAIR_RESET + 10e-6, start + STAIR_CYCLE - 20e-6
+        points += [(start + 1e-9, 0.0), (applied, 0.0), (applied + 1e-9, difference), (start + STAIR_CYCLE, difference)]
         swap = inputs.vdd * (index > len(first))
-        swaps += [(start + 1e-9, swap), (start + cycle, swap)]
-        strobes += [(start + 3e-6, 0.0), (start + 3e-6 + 1e-9, inputs.vdd), (start + 3.8e-6, inputs.vdd), (start + 3.8e-6 + 1e-9, 0.0)]
+        swaps += [(start + 1e-9, swap), (start + STAIR_CYCLE, swap)]
+        releases += [(release, 0.0), (release + 1e-9, inputs.vdd), (strobe + 10e-6, inputs.vdd), (strobe + 10e-6 + 1e-9, 0.0)]
+        strobes += [(strobe, 0.0), (strobe + 1e-9, inputs.vdd), (strobe + 0.8e-6, inputs.vdd), (strobe + 0.8e-6 + 1e-9, 0.0)]
     pwl = lambda pairs: " ".join(f"{time:.9g} {value:.6g}" for time, value in pairs)
     body = f"""
 vsupply vdd 0 {{vdd}}
+xbias vdd 0 nbias pbias vref ready bias_reference
 vcommon common 0 {VIN_TRIM}
 vdifference plus common pwl({pwl(points)})
 rplus plus inp 1k
 rminus common inn 1k
 vswap swapsource 0 pwl({pwl(swaps)})
 rswap swapsource swap 1k
+vrelease releasesource 0 pwl(0 0 {pwl(releases)})
+rrelease releasesource release 1k
 vstrobe strobesource 0 pwl(0 0 {pwl(strobes)})
 rstrobe strobesource strobe 200
-xcompare vdd 0 inp inn strobe swap q comparator
+xcompare vdd 0 inp inn strobe swap release pbias q comparator
 cq q 0 20f
 .control
-save v(q)
-tran 20n {len(steps) * cycle:.9g}
-wrdata {name}.txt v(q)
+save v(q) v(ready)
+tran 0.5u {len(steps) * STAIR_CYCLE:.9g}
+wrdata {name}.txt v(q) v(ready)
 .endc
 """
     inputs.simulate(name, "comparator offset staircase", body)
-    time, data = charge.load_trace(inputs.folder / f"{name}.txt")
-    decided = np.interp(np.arange(len(steps)) * cycle + 3.7e-6, time, data[:, 0]) > inputs.vdd / 2
+    time, data = charge.load_trace(inputs.folder / f"{name}.txt", columns=4)
+    if np.interp(STAIR_RESET, time, data[:, 2]) < inputs.vdd / 2:
+        raise bench.BenchError("the bias reference was not ready at the first release")
+    decided = np.interp(np.arange(len(steps)) * STAIR_CYCLE + STAIR_CYCLE - 20e-6 + 0.7e-6, time, data[:, 0]) > inputs.vdd / 2
     return decided[1: len(first) + 1], decided[len(first) + 2:]
 
 

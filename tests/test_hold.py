@@ -99,7 +99,7 @@ def comparator(offset, log=None):
     return decide
 
 
-@pytest.mark.parametrize("offset, low, high", [(0.37e-3, -0.35e-3, 0.40e-3), (-1.13e-3, 1.15e-3, -1.10e-3)])
+@pytest.mark.parametrize("offset, low, high", [(0.037e-3, -0.03e-3, 0.04e-3), (-0.113e-3, 0.12e-3, -0.11e-3)])
 def test_thresholds_of_a_known_offset(offset, low, high):
     found = hold.thresholds(comparator(offset))
     assert found == pytest.approx((low, high), abs=1e-9)
@@ -109,7 +109,7 @@ def test_thresholds_of_a_known_offset(offset, low, high):
 def test_thresholds_take_few_decisions():
     log = []
     hold.thresholds(comparator(0.2e-3, log))
-    assert log == [50, 10]
+    assert log == [42, 20]
 
 
 def test_offset_beyond_the_span_fails():
@@ -127,3 +127,52 @@ def test_fine_staircase_without_a_crossing_fails():
         return np.zeros(len(first), bool), np.ones(len(second), bool)
     with pytest.raises(hold.bench.BenchError):
         hold.thresholds(flaky)
+
+
+class StaircaseInputs:
+    """Stands in for signoff's inputs: the deck is not run, and q follows an ideal comparator with an
+    offset from each strobe to the end of its cycle, and is the opposite before it."""
+
+    def __init__(self, folder, offset, ready=3.3, write=True):
+        self.folder, self.vdd, self.offset, self.ready, self.write = folder, 3.3, offset, ready, write
+        self.bodies = []
+
+    def simulate(self, name, title, body):
+        self.bodies.append(body)
+        if not self.write:
+            return
+        first, second = self.lists
+        steps = np.concatenate([[-hold.COMPARATOR_SPAN], first, [-hold.COMPARATOR_SPAN], second])
+        rows = []
+        for index, difference in enumerate(steps):
+            start = index * hold.STAIR_CYCLE
+            strobe = start + hold.STAIR_CYCLE - 20e-6
+            swapped = index > len(first)
+            decided = difference < self.offset if swapped else difference > -self.offset
+            for time, level in ((start + 1e-9, not decided), (strobe - 1e-9, not decided),
+                                (strobe + 0.1e-6, decided), (start + hold.STAIR_CYCLE - 1e-9, decided)):
+                rows.append(f"{time:.9e} {self.vdd * level:.4f} {time:.9e} {self.ready:.4f}")
+        (self.folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("offset", [30e-6, -70e-6])
+def test_staircase_reads_each_decision_after_its_strobe(tmp_path, offset):
+    inputs = StaircaseInputs(tmp_path, offset)
+    first, second = np.array([-100e-6, -50e-6, 0.0, 50e-6, 100e-6]), np.array([-100e-6, 0.0, 100e-6])
+    inputs.lists = first, second
+    above, below = hold.staircase(inputs, first, second, "stair")
+    assert list(above) == list(first > -offset) and list(below) == list(second < offset)
+    assert "xcompare vdd 0 inp inn strobe swap release pbias q comparator" in inputs.bodies[0]
+
+
+def test_staircase_with_the_bias_down_fails(tmp_path):
+    inputs = StaircaseInputs(tmp_path, 0.0, ready=0.0)
+    inputs.lists = np.zeros(2), np.zeros(2)
+    with pytest.raises(hold.bench.BenchError):
+        hold.staircase(inputs, np.zeros(2), np.zeros(2), "stair")
+
+
+def test_staircase_without_a_trace_fails(tmp_path):
+    inputs = StaircaseInputs(tmp_path, 0.0, write=False)
+    with pytest.raises(MeasurementError):
+        hold.staircase(inputs, np.zeros(2), np.zeros(2), "stair")
