@@ -261,10 +261,16 @@ figures from `signoff sim` runs named in each row.
        at INP in hold, the logic's window and the model's given as different numbers, and 4 to 5 pF of
        comparator filter on IN.
      - S
-     - (d) The model's hold time is derived from the logic's parameters (512-period window, HOLD at count
-       8, strobe at the last count: 503 periods), and a test reads them from the RTL. (a), (b), (c) and (e)
-       are not done (comparator_offset, comparator_load and sensor_resolution in signoff/pending).
-     - tests/test_sensor.py (window against rtl/trim_sar.sv); sar_bench
+     - (b), (e) A preamplifier with output offset storage precedes the StrongARM latch. Its stored sinks
+       are diodes until the retime cell's release at the eighth tick after HOLD, so OUT minus IN and the
+       offsets of its pair and mirror are stored together. IN sees one swap gate and one 80 um2 gate
+       (about 0.18 pF), and the latch's kick stays behind the preamplifier. (d) The model's hold time is
+       derived from the logic's parameters (512-period window, HOLD at count 8, strobe at the last count:
+       503 periods), and a test reads them from the RTL. (a) The preamplifier's noise has a .noise
+       estimate (25 to 31 uV), but the sensor model still uses its 0.12 mV budget, and (c) INP in hold is
+       not reduced (sensor_budget and sensor_resolution in signoff/pending).
+     - comparator_tran and comparator_noise (block benches at tt, ss_cold and ff_hot); trim_search
+       (comparator_offset_mv); decision_polarity at tt; tests/test_sensor.py; sar_bench
      - partly
    * - FR9
      - ac_integrator retyped the integrator's switches and capacitors, so a change to the cell never
@@ -327,10 +333,11 @@ Found while closing the corners, each from a run named in the row.
        current and draws a current from IN that falls as a power of time (4.1 pA one period after a
        0.65 V step at tt, 0.70 pA nine periods later), with the clock running or stopped.
      - S
-     - An NMOS parks the tail at vss between strobes (0.0300 to 0.0297 pA in the same clock-stopped
-       run).
+     - An NMOS parked the tail at vss between strobes (0.0300 to 0.0297 pA in the same clock-stopped
+       run). The preamplifier of FR8 then took the latch off IN, and IN now sees only the preamplifier's
+       biased pair.
      - A clock-stopped whole-buffer run with a step of IN (made by hand, not kept as a bench);
-       trim_search's 0.2 V and 1.5 V windows; comparator_tran at tt
+       trim_search's 0.2 V and 1.5 V windows
      - partly
    * - L3
      - On the extracted core the largest trim step is 0.475 pA at tt (code 15 to 16) against the 0.4 pA

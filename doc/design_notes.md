@@ -161,10 +161,28 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   16 uV. The same tail came with the clock stopped. Between strobes the latch's tail device is off, and
   the PMOS pair's common source floated a threshold above the inputs (1.55 V at 0.85 V). The step pulled
   it to 1.21 V, and it then crept down through the pair's subthreshold current (1.196, 1.187, 1.180 V in
-  the following periods), the charge coming from IN through the gates. An NMOS now parks the tail at vss
-  between strobes. In the same clock-stopped run the current after the step then reads 0.0300, 0.0299
-  and 0.0297 pA. In comparator_tran at tt the decisions and polarity are unchanged, the delay is 160 ns in
-  place of 148 ns and the kick 1.06 mV in place of 1.04 mV.
+  the following periods), the charge coming from IN through the gates. An NMOS that parked the tail at
+  vss between strobes brought the current after the step to 0.0300, 0.0299 and 0.0297 pA in the same
+  clock-stopped run. The preamplifier below then took the latch off IN altogether.
+- The comparator stored no offset (its staircase read -0.55 to +0.38 mV), its input filters put 4 to
+  5 pF on IN, and a strobe kicked IN through 10 MOhm. A preamplifier with output offset storage now
+  precedes the latch: a PMOS pair (10u/8u on 1 uA) into an NMOS mirror, with a small sink beside each
+  mirror device on a 2 pF store. The sinks are diodes until the retime cell's release at the eighth tick
+  after HOLD, so OUT minus IN and the offsets of the pair and mirror are stored together, and what is
+  left is the store's error over the input-to-store gain (about 11) and the latch offset over the
+  window gain (1100 to 1370). Input capacitors would have put at least 2 pF on IN in reset, so the
+  offset is stored at the output, and IN sees one swap gate and one 80 um2 gate (about 0.18 pF). In the
+  comparator_tran block bench every decision at +-0.1 mV is right at three input levels, both swaps and
+  every corner, the residual offset is 0.011 to 0.014 mV (0.005 to 0.032 mV over four mismatch seeds
+  at tt), and the strobe kicks IN by 0.12 to 0.27 mV through 10 MOhm. comparator_noise (.noise, an
+  estimate) gives 25 to 31 uV rms over a window. The staircase in trim_search read -0.005 to
+  +0.015 mV in three tt samples, and decision_polarity at tt 0 errors (schematic).
+- The plan asked for a loop gain of 30 in reset. Storing at the output does not use one, and the
+  store's time constant (about 10 us at tt) needs the seven-period sample to settle after a large
+  step of IN. At 0.2 V the pair keeps about 0.35 V of headroom.
+- The release count first ran on the retimed hold's raw flop output, whose chain pulled it up at
+  power-up and drew 166 uA at ff_hot. It now runs on holdr; the idle current before the first tick is
+  14.7 uA a retime cell at ff_hot (10.0 before), 0.77 uA at tt and 0.06 uA at ss_cold.
 
 ## Whole buffer
 
@@ -265,7 +283,7 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   ss_cold did not converge and fell back to a transient one, where the loop gain read -92 dB at 10 kHz
   and ac_integrator found no unity crossing, and the 1 ms power-up at tt stopped with "timestep too small" at node in.
   Only trim_search and trim_sweep, which take most of the CPU time, set KLU now. It also breaks .noise.
-- The comparator's offset staircase ran 242 decisions with a 2 ns step cap (620,000 points, 3.4 minutes
+- The first comparator's offset staircase ran 242 decisions with a 2 ns step cap (620,000 points, 3.4 minutes
   a sample). A 20 ns cap gave the same thresholds with an input shifted by 0.37 mV and by -1.13 mV. A
   coarse staircase at 250 uV over the whole span, then a fine one at 50 uV between the two coarse steps
   that bracket each threshold, takes 60 decisions and 25 s. Its first fine decision came one step off
@@ -274,6 +292,9 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   the thresholds of the full staircase again. In the CI runs before and after the change, seven of the
   eight tt and ss_cold samples gave the same offset, and ss_cold sample 1 gave -0.150 mV in place of
   -0.175 mV (one threshold one fine step apart).
+  With the preamplifier each decision is a short window: reset with zero difference, release, the
+  difference 10 us later and the strobe 270 us after that, 400 us a decision, in 100 uV coarse and
+  10 uV fine steps over +-1 mV with a 0.5 us step cap, about two minutes a sample.
 - We tried a 50 ns grid of breakpoints on the input source over ac_buffer's step windows in place of the
   50 ns step cap over the whole run. It saved a third of the CPU time, but the phase margin moved from
   60.7 to 63.6 deg at 0.85 V, because ngspice restarts the integration at first order after every
