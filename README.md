@@ -84,13 +84,13 @@ The other behaviour a user sees:
   once the clock generator has counted its periods.
   With a 1 ms ramp ready rises 142 to 421 us before the ramp ends, so the loop starts on a rising
   supply (ready_ramp in signoff/pending).
-- Load on IN. IN carries the sample-and-hold's input and the comparator's input filter, 4 to 5 pF in
-  all, and the clock-related current above. A comparator strobe kicks IN by about 1 mV through 1 kOhm
-  and by hundreds of millivolts through 10 MOhm (comparator_load in signoff/pending).
-- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after 438,
-  375 and 375 us at tt, ss_cold and ff_hot, with a peak period error of 0.28, 0.16 and 0.22 mV
-  (buffer_step, `signoff sim` runs made while limiting the offset amplifier's output current on the
-  schematic).
+- Load on IN. IN carries the sample-and-hold's input and, through a swap gate, the comparator's
+  preamplifier (about 0.18 pF), and the clock-related current above. A comparator strobe kicks IN by
+  0.12 to 0.27 mV through 10 MOhm (comparator_tran block bench, schematic).
+- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after
+  250 us at tt, with a peak period error of 0.27 mV (buffer_step, a `signoff sim` run on the schematic
+  with the 4.5 pF integrator). With the 12 pF integrator it took 438, 375 and 375 us at tt, ss_cold and
+  ff_hot.
 - Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
   trim are not known yet, because the trim search stops before the other levels (trim_level in
   signoff/pending).
@@ -112,12 +112,12 @@ the falling one in a period at tt, in clusters of about 300 points within 2 ns a
 
 | Bench | Runs in CI | Periods a run | Tolerances |
 |---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then windows until the first unsettled one (32 to 48 in the run above), after two comparator staircases | input current, KLU |
+| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then up to 75 for the windows, stopping at the first unsettled one, after two comparator staircases | input current, KLU |
 | trim_sweep | 3 | 65 | input current, KLU |
 | buffer_tran | 9 | 14 | voltage |
 | ac_buffer | 9 | 10, 50 ns step cap | voltage |
 | startup | 3, two ramps each | 14 and 27, 0.25 and 0.1 us step caps | voltage |
-| decision_polarity | 1 | 19 | voltage |
+| decision_polarity | 1 | 62 | voltage |
 | ac_integrator | 3 | .ac on three blocks | signoff's |
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
 | untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
