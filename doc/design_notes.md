@@ -224,8 +224,10 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   is now two periods that must agree within 0.005 pA, or the bench fails, and the trim search prints OUT
   minus IN at each window. At 25 to 30 CPU seconds a clocked period, 18 periods after each of the two
   steps do not fit CI's hour, so the trim search waits six periods and fails at the first window that
-  has not settled. The loop's settling after a step has to be made faster first (see the step kick in
-  the design review).
+  has not settled. With the integrator at 4.5 pF the trim search waits 8 periods after a change of
+  source and 11 after a step of IN. In a nominal run at tt both 0.85 V windows then agreed within
+  0.0002 and 0.0009 pA, and after the step to 0.2 V the current crept by 0.003 to 0.008 pA a period
+  eight periods on (-0.1408, -0.1293, -0.1261, -0.1179 and -0.1125 pA), which set the 11 periods.
 - We tried trtol=30 in place of the default to cut the cost of a period. A 22-period whole-buffer run
   went from 513 to 358 CPU s (59,702 to 36,441 time points), but per-period currents moved by up to
   0.0075 pA, more than the 0.005 pA agreement, so the default stays.
