@@ -100,6 +100,10 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   drive: 0.07 pA from 1 kOhm lines, -0.53 pA behind the level shifters, 3.05 pA from stiff lines.
 - An idle DAC plate was kicked to -0.2 V by the 1.65 V dummy gate edge through 37 fF. The bit-4 and bit-3
   plate drivers were enlarged.
+- We tried full-swing inverters (2u and 6u) behind each level shifter's latch, so that the code lines
+  would no longer be held by the latch's 1u/2u PMOS against the bit gates' kicks. In switch_core_tran at
+  tt the worst terminal pair (codeb4 to vdd) read 3.50 V against 3.48 V without them, so they were left
+  out.
 
 ## Clock generator and retiming
 
