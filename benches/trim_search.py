@@ -12,13 +12,14 @@ SAVED = ["qm", "xdut.inp", "in", "out"]
 
 # Periods of each normal-mode window, and the periods it waits first. The loop removes about half of an
 # error a period, and IN's capacitance through 10 MOhm keeps about 0.55 of its own, so two periods agree
-# within 0.005 pA about 8 periods after a change of source. After a step of IN the current still crept by
-# 0.005 to 0.008 pA a period 8 periods on at tt, so the steps get 11. The bench fails at the first window
-# that has not settled.
+# within 0.005 pA about 8 periods after a change of source. After the 0.65 V step to 0.2 V the current
+# still crept by 0.005 to 0.008 pA a period 8 periods on at tt. The 1.3 V step on to 1.5 V kicks OUT
+# minus IN by about 3 mV, and 11 periods on six of eight samples still moved by 0.006 to 0.024 pA a
+# period. The bench fails at the first window that has not settled.
 WINDOW = 2
 SETTLE_LINE = 3      # the trim level follows the line at the same IN, after the code change
 SETTLE_HIGH = 8
-SETTLE_STEP = 11
+SETTLE_STEP = {0.2: 11, 1.5: 16}
 SETTLE_STOPPED = 2
 
 
@@ -43,7 +44,7 @@ def plan():
         if level != hold.VIN_TRIM:
             schedule.add("vin", period + 0.05, level)
             schedule.add("source", period + 0.05, 0)
-        period += SETTLE_LINE if level == hold.VIN_TRIM else SETTLE_STEP
+        period += SETTLE_LINE if level == hold.VIN_TRIM else SETTLE_STEP[level]
         windows[(0, level)] = period
         period += WINDOW
         schedule.add("source", period + 0.05, 1)

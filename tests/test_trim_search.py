@@ -24,9 +24,12 @@ def test_windows_wait_for_their_level_and_source():
     changes = sorted([period for period, _ in schedule.vin] + [period for period, _ in schedule.source])
     for key, first in windows.items():
         last_change = max(period for period in changes if period < first + 0.25)
-        wait = trim_search.SETTLE_HIGH if key[0] else trim_search.SETTLE_STEP
-        if key == (0, hold.VIN_TRIM):
+        if key[0]:
+            wait = trim_search.SETTLE_HIGH
+        elif key[1] == hold.VIN_TRIM:
             wait = trim_search.SETTLE_LINE
+        else:
+            wait = trim_search.SETTLE_STEP[key[1]]
         assert first - last_change >= wait - 0.1
     # no level or source changes inside a window
     for first in [*windows.values(), *stopped.values()]:
