@@ -34,9 +34,12 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 
 ## Results
 
-Every figure comes from schematic simulation (no layout is drawn yet), from one run of `bash .ci/run` in a
-fresh clone with an empty HOME at commit "Record the crossings run, and bring the open items up to the
-repairs" (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise.
+The table comes from schematic simulation, from one run of `bash .ci/run` in a fresh clone with an empty
+HOME at commit "Record the crossings run, and bring the open items up to the repairs" (tt: 3.3 V, 27 C;
+ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise. Since that run the switch core
+has been drawn and every whole-buffer bench simulates its extraction, the integrator's capacitors went
+from 12 to 4.5 pF, and the comparator gained a preamplifier that stores its offset. No CI run of these
+cells has finished yet (ci_time in signoff/pending); what the unfinished one showed follows the table.
 `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are missed or not
 built stand, with their reasons, in signoff/pending. The run ended SIGNOFF OPEN with 13 of 23
 specification items passed.
@@ -73,6 +76,14 @@ the source change in seven (0.21 to 0.35 pA, changing by 0.006 to 0.021 pA a per
 window at 0.2 V six periods after the step in three (0.43 to 0.86 pA, changing by 0.05 to 0.06 pA a
 period). The loop needs about 18 periods after each change, which CI's hour cannot hold, so signoff
 takes no figure from these runs. The resolution printed before the windows is therefore not taken either.
+
+In the unfinished CI run of the current cells (commit "README: IN's load, the step recovery and the
+bench lengths", extracted core), the eight tt and ss_cold trim searches chose codes 14 to 17, read
+INP's hold capacitance as 3.98 to 4.24 pF and the stored comparator offset as -0.015 to +0.015 mV, and
+printed resolution_pa 0.14 to 0.16 pA. Two tt samples read every window, with iin_abs_max_pa 0.024 and
+0.097 pA over 0.2, 0.85 and 1.5 V from 1 kOhm and 10 MOhm. The other six stopped at the 1.5 V window
+11 periods after the 1.3 V step, which now gets 16 periods. On the extracted core the largest trim step
+is 0.475 pA at tt (trim_sweep run by hand, signoff/pending).
 
 The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
 code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
