@@ -17,8 +17,8 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
              vlogic domain                         vdd domain (3.0 to 3.6 V)
   clk ──────▶ level_shifter ──▶ clock_generator ──▶ ph1 ph2 ph3 ──────────────┐
   trim[4:0] ─▶ level_shifter ─────────────────────▶ code, codeb ─────────┐     │
-  hold, strobe, swap ─▶ level_shifter ──▶ retime (mid ph2) ──┐           │     │
-                                                             ▼           ▼     ▼
+  hold, strobe, swap ─▶ level_shifter ──▶ retime (mid ph2, release) ─┐   │     │
+                                                                     ▼   ▼     ▼
   IN ──┬──▶ sample_hold (T-switch, CH 2 pF) ──▶ INP ──┬──▶ switch_core: S1 S2 S3, dummies, trim DAC
        │                                              │        │ A, B
        │                                              │        ▼
@@ -27,7 +27,7 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
        │                                   main_amplifier (inp, nulling pair) ◀────────────────┘
        │                                              │
        │                                              ├──────────────────────────────▶ OUT (20 pF)
-       └───────────────────────────────▶ comparator (OUT against IN, swap) ──▶ level_down ──▶ decision
+       └──────────────▶ comparator (preamplifier with stored offset, latch) ──▶ level_down ──▶ decision
   bias_reference ──▶ nbias, pbias, vref, ready (to every block)
   rtl/trim_sar.sv (vlogic) drives trim, hold, strobe and swap from decision
 ```
