@@ -82,8 +82,10 @@ bench lengths", extracted core), the eight tt and ss_cold trim searches chose co
 INP's hold capacitance as 3.98 to 4.24 pF and the stored comparator offset as -0.015 to +0.015 mV, and
 printed resolution_pa 0.14 to 0.16 pA. Two tt samples read every window, with iin_abs_max_pa 0.024 and
 0.097 pA over 0.2, 0.85 and 1.5 V from 1 kOhm and 10 MOhm. The other six stopped at the 1.5 V window
-11 periods after the 1.3 V step, which now gets 16 periods. On the extracted core the largest trim step
-is 0.475 pA at tt (trim_sweep run by hand, signoff/pending).
+11 periods after the 1.3 V step, which now gets 16 periods. In the same run trim_sweep on the extracted core
+gave steps of 0.311 to 0.475 pA at tt, 0.276 to 0.408 pA at ss_cold and 0.308 to 0.554 pA at ff_hot,
+so trim_step_max misses its 0.4 pA (signoff/pending), with range margins of 5.08, 4.50 and 5.71 pA and
+untrimmed currents of -0.087, -0.043 and -0.104 pA.
 
 The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
 code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
