@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SEEDS  ?= 8
 
-.PHONY: sim step test pytest sar-bench signoff venv mc crossings layout pex trim model datasheet clean
+.PHONY: sim step trim-record test pytest sar-bench signoff venv mc crossings layout pex trim model datasheet clean
 
 sim: venv
 	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
@@ -19,6 +19,10 @@ sim: venv
 # The step recovery is reported and has no row, so signoff run and CI leave it out.
 step: venv
 	signoff sim $(CONFIG) buffer_step --corner ss_cold --out $(BUILD)/signoff/step
+
+# The trim search with every level also read from 10 MOhm, a record longer than CI's run (no row reads it).
+trim-record: venv layout
+	signoff sim $(CONFIG) trim_record --corner $(corner_name) --out $(BUILD)/signoff/trim_record
 
 # Mismatch samples at tt: the settled error with the null correction at start and end, and the code-16
 # current. Neither bench has a row with samples, so signoff run and CI leave this out.

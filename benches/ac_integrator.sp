@@ -68,7 +68,10 @@ let loop_phase = 180/pi*cph(loop)
 meas ac crossing when loop_db=0 fall=1
 meas ac phase find loop_phase when loop_db=0 fall=1
 meas ac gain_db find loop_db at=10k
-let pm_deg = 180 + phase
+* cph unwraps from the lowest frequency, where the phase sits near +-180 deg, so it may start a turn off;
+* the margin is taken into (-180, 180].
+let margin = 180 + phase
+let pm_deg = margin - 360*floor((margin + 180)/360)
 echo "pm_deg = $&pm_deg"
 .endc
 .end

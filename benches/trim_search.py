@@ -1,7 +1,9 @@
 """Trim search of one sample in one transient: hold-mode current at codes 0, 16 and 31, the SAR against the
-sensor model, then the chosen code in normal mode at three input levels from both source impedances."""
+sensor model, then the chosen code in normal mode at three input levels through 1 kOhm. With
+--high-impedance the record also reads each level from 10 MOhm; that record is a make target, not a CI run."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -10,20 +12,28 @@ from ourazb import bench, charge, hold, sensor
 LEVELS = (hold.VIN_TRIM, 0.2, 1.5)
 SAVED = ["qm", "xdut.inp", "in", "out"]
 
-# Periods of each normal-mode window, and the periods it waits first. The loop removes about half of an
-# error a period, and IN's capacitance through 10 MOhm keeps about 0.55 of its own, so two periods agree
-# within 0.005 pA about 8 periods after a change of source. After the 0.65 V step to 0.2 V the current
-# still crept by 0.005 to 0.008 pA a period 8 periods on at tt. The 1.3 V step on to 1.5 V kicks OUT
-# minus IN by about 3 mV, and 11 periods on six of eight samples still moved by 0.006 to 0.024 pA a
-# period. The bench fails at the first window that has not settled.
+# Periods of each normal-mode window, and the clocked periods it waits first. The input current moves by
+# about 25 pA per mV of OUT minus IN, and the loop removes 0.56 (ss_cold) to 0.72 (ff_hot) of an error a
+# period (az_loop, Cint 3.2 pF). The 0.65 V step to 0.2 V kicks the current by about 1 pA and the 1.3 V step
+# on to 1.5 V by 30 to 70 pA, so the 1.5 V window waits longest. IN's capacitance through 10 MOhm keeps about
+# 0.55 of its own a period. The bench fails at the first window that has not settled.
 WINDOW = 2
-SETTLE_LINE = 3      # the trim level follows the line at the same IN, after the code change
+SETTLE_CODE = 3      # the trim level follows the line at the same IN, after the code change
 SETTLE_HIGH = 8
-SETTLE_STEP = {0.2: 11, 1.5: 16}
-SETTLE_STOPPED = 2
+SETTLE_STEP = {0.2: 9, 1.5: 12}
+
+# Source of each CI window. Through 1 kOhm, consecutive periods at 0.2 V differed by up to 0.0135 pA with
+# no trend in tt sample 2 (in two runs) while OUT minus IN stayed within 0.01 uV, so that level is read
+# through 10 MOhm, which smooths the source current. The record reads every level from both.
+SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
+
+# With the clock stopped a period takes about 125 time points against about 4,000 clocked, so these waits
+# cost little. The stopped windows run from the last clocked level downwards: after an upward step of IN
+# with the clock stopped, the current at ff_hot still fell by 3 to 25 % a period.
+SETTLE_STOPPED = 4
 
 
-def plan():
+def plan(high_impedance=False):
     """The whole run. The transient stops after the line, and the chosen code replaces the placeholder.
     Returns the schedule, the hold tests, the capacitance test, the pause, the clocked windows in the order
     they run and the clock-stopped windows."""
@@ -36,21 +46,26 @@ def plan():
 
     # NORMAL MODE
     # The code lands inside ph1 of the first normal period. The trim level comes first, where the line
-    # left IN. Each other level is reached through 1 kOhm, and 10 MOhm then takes over at the same level.
+    # left IN. Each other level is reached through 1 kOhm, and a 10 MOhm window takes over half a period
+    # later, once IN has followed.
     schedule.add("code", period + 0.9, hold.LINE_CODES[-1])
     period += 1
     windows = {}
     for level in LEVELS:
+        sources = (0, 1) if high_impedance else (SOURCE[level],)
         if level != hold.VIN_TRIM:
             schedule.add("vin", period + 0.05, level)
             schedule.add("source", period + 0.05, 0)
-        period += SETTLE_LINE if level == hold.VIN_TRIM else SETTLE_STEP[level]
-        windows[(0, level)] = period
+            if sources[0]:
+                schedule.add("source", period + 0.55, 1)
+        period += SETTLE_CODE if level == hold.VIN_TRIM else SETTLE_STEP[level]
+        windows[(sources[0], level)] = period
         period += WINDOW
-        schedule.add("source", period + 0.05, 1)
-        period += SETTLE_HIGH
-        windows[(1, level)] = period
-        period += WINDOW
+        if len(sources) > 1:
+            schedule.add("source", period + 0.05, 1)
+            period += SETTLE_HIGH
+            windows[(1, level)] = period
+            period += WINDOW
 
     # CLOCK STOPPED
     # The clock stops low, so the buffer rests in ph2 with ph3: S1 and S2 open, S3 and the dummies closed.
@@ -58,7 +73,7 @@ def plan():
     period += 1
     schedule.stopped_from = period
     stopped = {}
-    for level in LEVELS:
+    for level in sorted(LEVELS, reverse=True):
         schedule.add("vin", period + 0.05, level)
         schedule.add("source", period + 0.05, 0)
         stopped[level] = period + SETTLE_STOPPED
@@ -92,14 +107,17 @@ def settled_window(name, time, nodes, first):
 
 
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--high-impedance"]):
+        raise bench.BenchError(f"unknown arguments {arguments}; the only one is --high-impedance")
     inputs = bench.Inputs.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     offset = hold.comparator_offset(inputs)
-    schedule, tests, steps, pause, windows, stopped = plan()
+    schedule, tests, steps, pause, windows, stopped = plan(high_impedance=bool(arguments))
     names = bench.vectors(SAVED)
 
     with inputs.session("search", "ourazb trim search", bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS),
-                        seconds=6000) as run:
+                        seconds=5700 if arguments else 3900) as run:
         run.command(f"save {names}", f"stop when time > {pause * bench.PERIOD:.9g}", bench.transient(schedule),
                     f"wrdata line.txt {names}")
         time, nodes = bench.traces(inputs.folder, SAVED, "line.txt")

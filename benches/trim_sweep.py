@@ -1,14 +1,16 @@
-"""Input current against trim code at 0.85 V in normal mode, and the hold-to-normal difference at 0, 16, 31."""
+"""Input current against trim code at 0.85 V in normal mode. The hold-mode current at codes 0, 16 and 31
+is trim_search's line; its error against normal mode at the chosen code is trim_search's model_error_pa."""
 
 
 import numpy as np
 
-from ourazb import bench, charge, hold, sweep
+from ourazb import bench, charge, sweep
 
 VIN = 0.85
-SETTLE = 14          # bias ready, four gated periods, then the loop and CH settle
-HOLD_CODES = (0, 16, 31)
-STOPPED = 2
+SETTLE = 12          # bias ready, four gated periods, then the loop (G about 0.8) and CH settle
+# The clock-stopped current is read two periods after the stop, from two periods that must agree within
+# 0.005 pA. Stopped periods take about 125 time points, against about 4,000 clocked.
+STOPPED = 5
 
 
 def plan():
@@ -22,27 +24,24 @@ def plan():
         schedule.add("code", period - 0.1, code)
         windows[code] = period
         period += 1
-    held = {}
-    for code in HOLD_CODES:
-        held[code], period = hold.add_hold_test(schedule, period, code)
     # The last resample window ends a quarter period into the next period, so the clock runs one more.
     period += 1
     schedule.add("code", period, 16)
     schedule.stopped_from = period
     schedule.periods = period + STOPPED + 1
-    return schedule, windows, held, period
+    return schedule, windows, period
 
 
 def main():
     inputs = bench.Inputs.from_environment()
-    schedule, windows, held, stopped = plan()
+    schedule, windows, stopped = plan()
     saved = ["qm", "xdut.inp", "in", "out"]
     inputs.simulate("trim_sweep", "ourazb trim sweep at 0.85 V", bench.buffer_deck(schedule, inputs.vlogic, saved, bench.CHARGE_OPTIONS),
-                    seconds=4800)
+                    seconds=2700)
     time, nodes = bench.traces(inputs.folder, saved)
     meter = nodes["qm"]
 
-    leak = bench.current_pa(time, meter, stopped + 1, STOPPED - 1)
+    leak = bench.settled_pa(time, meter, stopped + 2)
     current = np.array([charge.clock_related_pa(bench.current_pa(time, meter, windows[code], 1), leak)
                         for code in range(sweep.CODES)])
     steps = sweep.steps(current)
@@ -53,11 +52,6 @@ def main():
     print(f"step_max_pa = {steps.max():.5f}")
     print(f"iin_untrimmed_pa = {current[16]:.5f}")
     print(f"range_margin_pa = {sweep.range_margin(current):.5f}")
-
-    # HOLD AGAINST NORMAL
-    for code, test in held.items():
-        hold_pa, _ = hold.hold_figures(time, nodes, test)
-        print(f"hold_normal_diff_code{code}_pa = {hold_pa - current[code]:.5f}")
 
 
 if __name__ == "__main__":

@@ -79,6 +79,18 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   ff_hot (18 before), and the residual stays at 3 to 6 uV. At tt buffer_step recovers in 250 us (438
   before) with the same 0.27 mV peak, and ac_integrator keeps 101.7 deg. A 6 pF step in between gave
   G = 0.44 at tt and 0.38 at ss_cold.
+- The 1.3 V step of the trim search kicks the input current by about 35 pA at tt (about 15 pA per mV of
+  OUT minus IN), and with G about 0.5 two periods agreed within 0.005 pA only some 13 periods later, so
+  the windows did not fit CI. Cint and Cref are now 3.2 pF, and the common-mode sinks 1:57 (from 1:40),
+  so the common-mode loop removes the same share of an error a period. In az_loop (block bench, run at
+  the three corners outside signoff, schematic) G after the offset step reads 0.64, 0.56 and 0.72 at tt,
+  ss_cold and ff_hot, and from power-up 1.08, 0.64 and 0.29: the first large-signal periods at tt
+  overshoot once. The step is nulled in 5, 6 and 4 periods (7, 8 and 6 before), the residual is -6.2,
+  -3.8 and -6.4 uV, and the integrator's tail stays at 0.16 V or more. ac_integrator gives 101.9, 102.9
+  and 102.9 deg.
+- ac_integrator read -258 deg at tt after that change: `cph` unwraps the phase from the lowest
+  frequency, where it sits near +-180 deg, and started a turn off. The margin is now taken into
+  (-180, 180].
 
 ## Switch core
 
@@ -311,3 +323,22 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
 - An edge that `alter` added to a paused PWL source came a whole time step late, because ngspice takes
   the next breakpoint from the points that stood in the source when it paused. The deck now carries the
   code change with a placeholder code, and `alter` only changes its level.
+- The CI run on the drawn core and the preamplifier comparator (commit "README: IN's load, the step
+  recovery and the bench lengths") did not finish within CI's 7,200 s. Its trim searches ran about
+  110 clocked periods each at about 36 s a period with eight runs at once. A copy of one search's deck
+  (tt sample 2) ran 20 periods, four runs at once: 751 s with the extracted core and 727 s with the
+  schematic core, so the drawn core is not the cost. 1,756 of a period's time points fall within 71 ns of
+  the clock's rising edge and 1,543 within 36 ns of its falling edge, with steps down to 0.25 ps; with the
+  clock stopped a period takes about 125 points.
+- Tolerance trials on the first 10 periods of the same deck, five runs at once: at reltol 1e-4 the run
+  took 240 s. reltol 1e-3, alone or with abstol 1e-12, vntol 1e-6 and chgtol 1e-16, aborted the transient
+  in the first clocked periods. abstol 1e-12, vntol 1e-6 and chgtol 1e-16 at reltol 1e-4 took 162 s but
+  moved the per-period currents by 0.02 to 0.03 pA. trap at the CI tolerances took 186 s and stayed within
+  0.005 pA of gear over the compared periods; it was not taken, for a 1.3 times gain and trap's ringing.
+- So the cut is in clocked periods. With Cint 3.2 pF (Integrator) the waits shrink; trim_search reads its
+  three levels from 1 kOhm only (57 clocked periods in place of about 110), and the same search with each
+  level also read from 10 MOhm is a record, `make trim-record`, that no row reads. trim_sweep no longer
+  repeats three hold tests that trim_search's line and model_error_pa already give (47 clocked periods in
+  place of 65). The clock-stopped windows, cheap per period, wait 4 periods and run from the last clocked
+  level downwards, because after an upward step of IN with the clock stopped the current at ff_hot still
+  fell by 3 to 25 % a period (ff_hot samples 2 and 3 of that run).
