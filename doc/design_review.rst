@@ -346,3 +346,33 @@ Found while closing the corners, each from a run named in the row.
      - None yet. The bit tracks should run away from the top-plate strips with a shield between bits.
      - trim_sweep on the extracted core at every corner (CI)
      - yes, failing
+   * - L4
+     - The trim search (about 110 clocked periods) and trim_sweep (65) did not fit CI: the run on the
+       drawn core and the preamplifier comparator stopped at CI's 7,200 s with the ff_hot searches still
+       running. After the 1.3 V step to 1.5 V the current needed about 13 periods at G 0.5.
+     - S
+     - Cint and Cref 3.2 pF (G 0.56 to 0.72 after the offset step in az_loop). trim_search reads each
+       level once (60 clocked periods), the 10 MOhm reading of every level is the record
+       `make trim-record`, and trim_sweep dropped its three hold tests (47 clocked periods).
+     - The next full CI run; tests/test_trim_search.py checks the waits of both plans
+     - yes
+   * - L5
+     - Through 1 kOhm at 0.2 V consecutive periods differed by up to 0.0135 pA with no trend while OUT
+       minus IN stayed within 0.01 uV (tt sample 2, in two runs), so the window's agreement test failed
+       on numerical noise of the source current.
+     - M
+     - The 0.2 V window is read through 10 MOhm, which smooths the source current (periods within
+       0.0008 pA of each other in the earlier run of the same sample).
+     - trim_search at every corner (CI)
+     - yes
+   * - L6
+     - The clock-stopped windows at 0.85 and 0.2 V follow a step of IN with the clock stopped, so nodes
+       that floated at the earlier level may still leak into IN. At ff_hot (sample 2, a `signoff sim`
+       run of trim_search) the stopped current read -0.56 pA at 0.2 V against +0.12 pA clocked, which
+       makes 0.69 pA of the clock-related figure, while at 0.85 and 1.5 V the two agreed within 0.04 pA.
+     - M
+     - None yet. A stop of the clock right after each level's clocked window, with the next level's step
+       at the restart, would give each level a reference in the same state.
+     - trim_search at ff_hot (CI)
+     - no
+
