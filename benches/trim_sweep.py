@@ -7,10 +7,10 @@ import numpy as np
 from ourazb import bench, charge, sweep
 
 VIN = 0.85
-SETTLE = 12          # bias ready, four gated periods, then the loop (G about 0.8) and CH settle
-# The clock-stopped current is read two periods after the stop, from two periods that must agree within
+SETTLE = 16          # bias ready, four gated periods, then the loop and CH settle; ff_hot starts slowest
+# The clock-stopped current is read three periods after the stop, from two periods that must agree within
 # 0.005 pA. Stopped periods take about 125 time points, against about 4,000 clocked.
-STOPPED = 5
+STOPPED = 6
 
 
 def plan():
@@ -41,7 +41,7 @@ def main():
     time, nodes = bench.traces(inputs.folder, saved)
     meter = nodes["qm"]
 
-    leak = bench.settled_pa(time, meter, stopped + 2)
+    leak = bench.settled_pa(time, meter, stopped + 3)
     current = np.array([charge.clock_related_pa(bench.current_pa(time, meter, windows[code], 1), leak)
                         for code in range(sweep.CODES)])
     steps = sweep.steps(current)

@@ -50,9 +50,12 @@ xph2_buffer4 clock2_inverted clock2 vdd vss switch_core_inverter wn=8u wp=20u ; 
 
 * DUMMY DRIVERS
 * Boost and ground capacitors are set so that r is 0.50 at mid code with the
-* 31 DAC units added, and one unit moves the dummy gate by vdd/333.
-xdriver_dummy1 clock2 ph2_local out gate_dummy1 vdd vss switch_core_boost side_boost=15.34u side_ground=15.24u ; CB 355 fF, CP 351 fF
-xdriver_dummy2 clock2 ph2_local out gate_dummy2 vdd vss switch_core_boost side_boost=15.34u side_ground=15.24u ; as dummy1
+* 31 DAC units added, and one unit moves the dummy gate by vdd/634. They are
+* about twice what the schematic alone needs because the drawn core couples
+* each dummy gate to its switch node by 1 fF, which nearly doubles the charge
+* a unit moves.
+xdriver_dummy1 clock2 ph2_local out gate_dummy1 vdd vss switch_core_boost side_boost=21.68u side_ground=21.61u ; CB 709 fF, CP 704 fF
+xdriver_dummy2 clock2 ph2_local out gate_dummy2 vdd vss switch_core_boost side_boost=21.68u side_ground=21.61u ; as dummy1
 
 * DUMMY1 TRIM DAC
 * Bit k lifts its plate with clock2 when code k is set and holds it at vss
@@ -62,7 +65,7 @@ xbit1_gate3 clock2_inverted codeb3 plate1_3 vdd vss switch_core_nor wn=2u wp=5u 
 xbit1_gate2 clock2_inverted codeb2 plate1_2 vdd vss switch_core_nor wn=1u wp=5u ; smallest useful gate for 9 fF and below
 xbit1_gate1 clock2_inverted codeb1 plate1_1 vdd vss switch_core_nor wn=1u wp=5u
 xbit1_gate0 clock2_inverted codeb0 plate1_0 vdd vss switch_core_nor wn=1u wp=5u
-xunit1_4a gate_dummy1 plate1_4 cap_cmim w=1.2u l=1.2u ; unit 2.35 fF, 9.9 mV and 12.5 aC of dummy charge
+xunit1_4a gate_dummy1 plate1_4 cap_cmim w=1.2u l=1.2u ; unit 2.35 fF, 5.2 mV and 6.5 aC of dummy charge
 xunit1_4b gate_dummy1 plate1_4 cap_cmim w=1.2u l=1.2u
 xunit1_4c gate_dummy1 plate1_4 cap_cmim w=1.2u l=1.2u
 xunit1_4d gate_dummy1 plate1_4 cap_cmim w=1.2u l=1.2u

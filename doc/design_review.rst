@@ -340,12 +340,16 @@ Found while closing the corners, each from a run named in the row.
        trim_search's 0.2 V and 1.5 V windows
      - partly
    * - L3
-     - On the extracted core the largest trim step is 0.475 pA at tt (code 15 to 16) against the 0.4 pA
-       limit, because the DAC's plate tracks couple into the dummy gates and into each other.
+     - On the extracted core the largest trim step was 0.475 pA at tt and 0.554 pA at ff_hot (code 15 to
+       16) against the 0.4 pA limit. About 1.03 fF of wiring from each dummy gate to its own switch node
+       adds to the dummy's 1.26 fF of charge per volt; the plate tracks add about the same share to
+       every bit.
      - M
-     - None yet. The bit tracks should run away from the top-plate strips with a shield between bits.
-     - trim_sweep on the extracted core at every corner (CI)
-     - yes, failing
+     - The dummy drivers' boost and ground capacitors are doubled with r kept at 0.50, so a unit moves
+       the gate by vdd/634. Steps are 0.153 to 0.266 pA at tt and 0.127 to 0.303 pA at ff_hot. The core
+       grows by 3.8 % and the clock2 edge from 0.55 to 0.82 ns at ff_hot.
+     - trim_sweep on the extracted core at every corner (CI); switch_core_tran at codes 15 and 16
+     - yes
    * - L4
      - The trim search (about 110 clocked periods) and trim_sweep (65) did not fit CI: the run on the
        drawn core and the preamplifier comparator stopped at CI's 7,200 s with the ff_hot searches still

@@ -137,8 +137,8 @@ boost_gates("xdriver3", "clock3", "ph3_local", "out", "gate3")
 driver1_boost, driver1_ground = boost_caps("xdriver1", "clock1", "gate1", 11.5, 11.35)
 driver2_boost, driver2_ground = boost_caps("xdriver2", "clock1", "gate2", 11.5, 11.35)
 driver3_boost, driver3_ground = boost_caps("xdriver3", "clock3", "gate3", 11.5, 11.35)
-dummy1_boost, dummy1_ground = boost_caps("xdriver_dummy1", "clock2", "gate_dummy1", 15.34, 15.24)
-dummy2_boost, dummy2_ground = boost_caps("xdriver_dummy2", "clock2", "gate_dummy2", 15.34, 15.24)
+dummy1_boost, dummy1_ground = boost_caps("xdriver_dummy1", "clock2", "gate_dummy1", 21.68, 21.61)
+dummy2_boost, dummy2_ground = boost_caps("xdriver_dummy2", "clock2", "gate_dummy2", 21.68, 21.61)
 load_caps = [(f"xload_cap{bit}", f"load{bit}", "vss", 1.2 * 2 ** bit, 1.2) for bit in (4, 3, 2, 1, 0)]
 caps_left = [*load_caps, driver1_boost, driver1_ground, dummy1_boost, dummy2_boost]
 caps_right = [dummy2_ground, dummy1_ground, driver2_ground, driver2_boost, driver3_boost, driver3_ground]

@@ -272,8 +272,7 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 The switch core is drawn by layout/switch_core.py with the kit's PCells. Every device terminal rises to a
 Metal3 channel track of its net. S1, S2 and the dummies are an exact mirror about S3, a and b share one
 shielded track, and the DAC array runs in columns ABBA ABBA between two columns of dummy units, with a
-shorted dummy unit at each end of every column. The core measures 27,964 um2 with 1,247 fF of extracted
-wiring, passes the kit's DRC and matches its schematic (`signoff run signoff/switch_core.toml`).
+shorted dummy unit at each end of every column. The core measures 29,018 um2, passes the kit's DRC and matches its schematic (`signoff run signoff/switch_core.toml`).
 
 - The first drawing, one track per net in order of appearance, gave +40.5 pA at code 16 in
   switch_core_tran at tt. The next gave -7.1 pA, and its span (-13.6 pA at code 0, -1.1 pA at code 31)
@@ -281,11 +280,20 @@ wiring, passes the kit's DRC and matches its schematic (`signoff run signoff/swi
   lines carried about 150 fF each against the 10 fF estimate; scratch runs without the gate wiring or
   without the clock wiring each halved the error. With the mirror drawn exactly and the gate risers off
   the drain side, code 16 reads -0.092, -0.053 and -0.129 pA at tt, ss_cold and ff_hot.
-- On the extracted core the largest trim step is 0.475 pA at tt (code 15 to 16) against 0.205 pA on
-  the schematic, and the smallest 0.309 pA (trim_sweep at tt, run by hand with the 12 pF integrator).
-  The plate tracks couple into the dummy gates (6.3 and 6.6 fF on bit 4) and into each other (about
-  35 fF between bits 3 and 4). With the plate wiring removed in a scratch run the 15 to 16 step is
-  0.31 pA, still above the schematic's. Not mended yet.
+- On the extracted core the largest trim step was 0.475 pA at tt and 0.554 pA at ff_hot (code 15 to 16)
+  against 0.205 pA on the schematic. The plate tracks couple into the dummy gates and into each other,
+  but that adds about the same share to every bit. The cause is about 1.03 fF of wiring from each dummy
+  gate to its own switch node, which adds to the dummy's 1.26 fF of channel charge per volt of gate
+  swing: with only those two capacitors removed from the extracted netlist (a scratch run at tt) the
+  15 to 16 step fell from 0.482 to 0.250 pA, and code 16 moved from -0.092 to +0.005 pA. The dummy
+  drivers' boost and ground capacitors are now doubled (709 and 704 fF, r still 0.50 at mid code), so a
+  DAC unit moves the dummy gate by vdd/634. trim_sweep on the extracted core (`signoff sim`, with the
+  4.5 pF integrator) gives steps of 0.153 to 0.266 pA at tt and 0.127 to 0.303 pA at ff_hot, monotonic,
+  with code 16 at -0.016 and -0.014 pA. The smallest ff_hot step (code 0 to 1) read low because the
+  loop had not settled from power-up when the sweep began (0.62 pA against a settled 0.35 pA at period
+  13, halving each period), so trim_sweep now waits 16 periods. The clock2 edge slows from 0.55 to
+  0.82 ns at ff_hot and ph3 stays nested by 9.2 ns. The core grows by 3.8 %. ss_cold was not run with
+  the change before CI.
 
 ## CPU time
 
