@@ -1,6 +1,7 @@
 """Trim search of one sample in one transient: hold-mode current at codes 0, 16 and 31, the SAR against the
-sensor model, then the chosen code in normal mode at three input levels through 1 kOhm. With
---high-impedance the record also reads each level from 10 MOhm; that record is a make target, not a CI run."""
+sensor model, then the chosen code in normal mode at three input levels, 0.2 V through 10 MOhm and the
+others through 1 kOhm. With --high-impedance the record reads every level from both; that record is a make
+target, not a CI run."""
 
 import os
 import sys

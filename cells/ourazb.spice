@@ -31,6 +31,7 @@ xcompare vdd vss out in stroberet swapr release pbias decided comparator
 xshift_decision vdd vlogic vss decided decision level_down
 
 * WIRE LOADS
+xwire_in in vss cparasitic c=40f ; input pin to the sample-and-hold and the comparator's swap gates
 xwire_inp inp vss cparasitic c=30f
 xwire_out out vss cparasitic c=60f
 xwire_a a vss cparasitic c=10f

@@ -34,58 +34,44 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 
 ## Results
 
-The table comes from schematic simulation, from one run of `bash .ci/run` in a fresh clone with an empty
-HOME at commit "Record the crossings run, and bring the open items up to the repairs" (tt: 3.3 V, 27 C;
-ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C), unless a line says otherwise. Since that run the switch core
-has been drawn and every whole-buffer bench simulates its extraction, the integrator's capacitors went
-from 12 to 4.5 pF, and the comparator gained a preamplifier that stores its offset. No CI run of these
-cells has finished yet (ci_time in signoff/pending); what the unfinished one showed follows the table.
-`make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are missed or not
-built stand, with their reasons, in signoff/pending. The run ended SIGNOFF OPEN with 13 of 23
-specification items passed.
+The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit "Switch core:
+dummy drivers' boost and ground capacitors doubled, ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot:
+3.6 V, 85 C). The switch core is the extracted layout in every whole-buffer bench; every other block is
+schematic. That run ended SIGNOFF FAIL after 6,818 s, before the switch core's own configuration ran:
+buffer_tran at ss_cold and 0.85 V and startup at tt and ss_cold stopped with "timestep too small" at node
+in, which had no wire load. With the 40 fF wire load now on in, buffer_tran at ss_cold and 0.85 V passes
+in a `signoff sim` run, but startup at tt still stops at 474 us, so CI is not green (design review L7); no
+full CI run has been made since. 11 of 23
+specification items passed. `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md.
+Rows that are missed or not built stand, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.042 / 0.010 / 0.010 | 0.007 / 0.008 / 0.008 | 0.005 / 0.012 / 0.005 | met |
-| supply_current | 0.4 mA max | 0.174 | 0.141 | 0.230 | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.83 to 1.88 | 2.38 to 2.43 | met |
-| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.3 to 62.9 | 63.1 to 64.6 | 56.8 to 58.5 | met |
-| integrator_phase_margin | 50 deg min | 101.7 | 102.6 | 102.6 | met |
-| startup (ramp end to ready and vref in its 2 % band, 1 us and 1 ms ramps) | 100 us max | 44.6 | 53.6 | 35.4 | met |
-| terminal_voltage | 3.6 V max | 3.71 | 3.34 | 3.99 | missed at tt and ff_hot |
-| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.197, 0.205 | 0.169, 0.175 | 0.215, 0.235 | met |
-| untrimmed_in_range | 0 pA min | 3.09 | 2.67 | 3.53 | met |
-| iin_untrimmed (code 16, reported) | none | 0.067 | 0.067 | 0.083 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | no figure | no figure | no figure | not measured |
-| sensor_resolution (4 samples) | 0.1 pA max | 0.16 to 0.21 | 0.15 to 0.20 | 0.18 to 0.23 | printed, not taken |
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.0016 / 0.0012 / 0.0011 | 0.0043 / no figure / 0.0048 | 0.0005 / 0.0023 / 0.0005 | met at tt; one ss_cold run failed |
+| supply_current | 0.4 mA max | 0.175 | | | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.83 to 1.88 | 2.39 to 2.43 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.8 | 63.4 to 63.7 | 56.8 to 58.6 | met |
+| integrator_phase_margin | 50 deg min | 101.9 | 102.9 | 102.9 | met |
+| startup, terminal_voltage | 100 us, 3.6 V max | no figure | no figure | not taken | not measured (see above) |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.150, 0.262 | 0.137, 0.225 | 0.168, 0.302 | met |
+| untrimmed_in_range | 0 pA min | 2.82 | 2.49 | 3.19 | met |
+| iin_untrimmed (code 16, reported) | none | -0.023 | 0.008 | -0.014 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | 0.057 to 0.087 | 0.21 to 0.65 | 0.33 to 0.53 (3 samples) | one ff_hot sample unsettled |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.15 | 0.13 to 0.14 | 0.16 to 0.17 | missed |
 | decision_polarity (project row) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
-corner: -3.14 to +3.09 pA at tt, -2.71 to +2.67 pA at ss_cold and -3.55 to +3.53 pA at ff_hot. The
-hold-to-normal difference at codes 0, 16 and 31 is -0.026 to +0.070 pA. Each code is still read from one
+corner, with the extracted core's steps between 0.137 and 0.302 pA. Each code is still read from one
 period; the two-period agreement is listed as sweep_windows in signoff/pending.
 
 The trim search (trim_search) trims each sample at 0.85 V from the hold-mode line and then reads the
-chosen code in normal mode at 0.85, 0.2 and 1.5 V from 1 kOhm and 10 MOhm, each window from two periods
-that must agree within 0.005 pA. INP's capacitance in hold, measured from a 2 mV step of IN inside two
-holds, read 3.6 to 4.3 pF over the 12 samples. The searches chose codes 14 to 18, except ff_hot sample 3,
-which chose code 0 and read -3.11 pA at 0.85 V. Every search then stopped at a window that had not
-settled: the first 1 kOhm window at 0.85 V in two samples, the 10 MOhm window at 0.85 V six periods after
-the source change in seven (0.21 to 0.35 pA, changing by 0.006 to 0.021 pA a period), and the 1 kOhm
-window at 0.2 V six periods after the step in three (0.43 to 0.86 pA, changing by 0.05 to 0.06 pA a
-period). The loop needs about 18 periods after each change, which CI's hour cannot hold, so signoff
-takes no figure from these runs. The resolution printed before the windows is therefore not taken either.
-
-In the unfinished CI run of the current cells (commit "README: IN's load, the step recovery and the
-bench lengths", extracted core), the eight tt and ss_cold trim searches chose codes 14 to 17, read
-INP's hold capacitance as 3.98 to 4.24 pF and the stored comparator offset as -0.015 to +0.015 mV, and
-printed resolution_pa 0.14 to 0.16 pA. Two tt samples read every window, with iin_abs_max_pa 0.024 and
-0.097 pA over 0.2, 0.85 and 1.5 V from 1 kOhm and 10 MOhm. The other six stopped at the 1.5 V window
-11 periods after the 1.3 V step, which now gets 16 periods. In the same run trim_sweep on the extracted core
-gave steps of 0.311 to 0.475 pA at tt, 0.276 to 0.408 pA at ss_cold and 0.308 to 0.554 pA at ff_hot,
-so trim_step_max misses its 0.4 pA (signoff/pending), with range margins of 5.08, 4.50 and 5.71 pA and
-untrimmed currents of -0.087, -0.043 and -0.104 pA.
+chosen code in normal mode at 0.85 and 1.5 V through 1 kOhm and at 0.2 V through 10 MOhm, each window
+from two periods that must agree within 0.005 pA. In the run above it chose codes 12 to 17, read INP's
+hold capacitance as 3.76 to 4.25 pF, and eleven of twelve samples read every window. ff_hot sample 2
+stopped at its first window (consecutive periods 0.0059 pA apart). At ss_cold the normal-mode current sat
+0.44 to 0.53 pA below the hold-mode line that the SAR trims against. `make trim-record` runs the same
+search with every level read from both sources; it has not been run on the current cells.
 
 The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
 code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
@@ -103,7 +89,8 @@ The other behaviour a user sees:
 - Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after
   250 us at tt, with a peak period error of 0.27 mV (buffer_step, a `signoff sim` run on the schematic
   with the 4.5 pF integrator). With the 12 pF integrator it took 438, 375 and 375 us at tt, ss_cold and
-  ff_hot.
+  ff_hot. It has not been run with the present 3.2 pF integrator, whose az_loop block bench nulls an
+  offset step in 5, 6 and 4 periods against 7, 8 and 6 with 4.5 pF.
 - Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
   trim are not known yet, because the trim search stops before the other levels (trim_level in
   signoff/pending).
@@ -125,20 +112,22 @@ the falling one in a period at tt, in clusters of about 300 points within 2 ns a
 
 | Bench | Runs in CI | Periods a run | Tolerances |
 |---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then up to 75 for the windows, stopping at the first unsettled one, after two comparator staircases | input current, KLU |
-| trim_sweep | 3 | 65 | input current, KLU |
+| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then 32 for the three windows, stopping at the first unsettled one, then 19 with the clock stopped, after two comparator staircases | input current, KLU |
+| trim_sweep | 3 | 49, then 7 with the clock stopped | input current, KLU |
 | buffer_tran | 9 | 14 | voltage |
 | ac_buffer | 9 | 10, 50 ns step cap | voltage |
 | startup | 3, two ramps each | 14 and 27, 0.25 and 0.1 us step caps | voltage |
 | decision_polarity | 1 | 62 | voltage |
 | ac_integrator | 3 | .ac on three blocks | signoff's |
+| trim_record (`make trim-record`, not in CI) | 1 | 29 for the line, then 62 for six windows, then 19 stopped | input current, KLU |
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
 | untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
 
-The CI run above took 4000 s on 8 cores (67 minutes), over the 60-minute budget and the specification's
-aim of 30 minutes (ci_time in signoff/pending). For its first 23 minutes other simulations of ours
-(about four single-threaded ngspice runs) shared the machine, and the run before, with one-period windows,
-took 3134 s.
+The ourazb configuration of the CI run above took 6,818 s on 8 cores with nothing else running, against
+CI's limit of 7,200 s, the 60-minute budget and the specification's aim of 30 minutes (ci_time in
+signoff/pending). Its twelve trim searches ran as a first wave of eight and a second of four beside the
+three trim sweeps, about 50 minutes each, and decision_polarity, which starts last, ran alone for the last
+22 minutes.
 
 ## Commands
 
@@ -147,6 +136,7 @@ took 3134 s.
 | `make sim` | Whole-buffer transient (buffer_tran) at one corner: `make sim CORNER=ss TEMP=0 VDD=3.0` |
 | `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step): recovery time and peak error; it has no row and CI does not run it |
+| `make trim-record` | the trim search with every level also read from 10 MOhm, a record longer than CI's run: `make trim-record CORNER=ff` |
 | `make mc SEEDS=8` | buffer_tran and the code-16 current (untrimmed) over fixed mismatch seeds at tt, tabled per seed (doc/mc.md) |
 | `make crossings` | every development bench of benches/blocks at the crossings of the ranges (doc/crossings.md) |
 | `make layout` | draws the switch core from layout/switch_core.py into build/layout/switch_core.gds (KLayout's Python, $PYTHON_EXE) |

@@ -266,6 +266,22 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   The integrator's common-mode loop and the filtered vref tap mended all three: in the next CI run the
   settled error at ff_hot and 0.85 V was 0.012 mV, and the trim sweep there ran monotonic from -3.55 to
   +3.53 pA.
+- At 0.2 V through 1 kOhm consecutive periods of tt sample 2 differed by up to 0.0135 pA with no trend
+  while OUT minus IN stayed within 0.01 uV, in two runs of trim_search on the drawn core, so the
+  window failed its 0.005 pA agreement on numerical noise. Through 10 MOhm the same sample's periods
+  stayed within 0.0008 pA, so CI now reads 0.2 V from 10 MOhm. At ff_hot (sample 1) the 10 MOhm
+  periods still moved by up to 0.0064 pA and the window failed. Not mended: the tighter tolerances
+  that would resolve it cost over twice the CPU time.
+- The clock-stopped windows at 0.85 and 0.2 V follow a step of IN with the clock stopped. At ff_hot
+  (sample 2) the stopped current read -0.56 pA at 0.2 V against +0.12 pA clocked, which gives 0.69 pA
+  of clock-related current there, while at 0.85 and 1.5 V the two agreed within 0.04 pA. Nodes left at
+  the earlier level may still be leaking into IN. Not mended yet (design review L6).
+- In the CI run of commit "Switch core: dummy drivers' boost and ground capacitors doubled, ...",
+  buffer_tran at ss_cold and 0.85 V stopped at 146 ns and startup's 1 us ramp run at tt (474 us) and
+  ss_cold (589 us) stopped with "timestep too small" at node in. in had no wire load, although its
+  track runs from the pin to the sample-and-hold and the comparator's swap gates. With 40 fF on it
+  buffer_tran at ss_cold and 0.85 V passes (0.0044 mV, `signoff sim`), but startup at tt still stops at
+  474 us, 1.6 periods after the phases start. Not mended yet.
 
 ## Layout
 
@@ -343,10 +359,10 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   in the first clocked periods. abstol 1e-12, vntol 1e-6 and chgtol 1e-16 at reltol 1e-4 took 162 s but
   moved the per-period currents by 0.02 to 0.03 pA. trap at the CI tolerances took 186 s and stayed within
   0.005 pA of gear over the compared periods; it was not taken, for a 1.3 times gain and trap's ringing.
-- So the cut is in clocked periods. With Cint 3.2 pF (Integrator) the waits shrink; trim_search reads its
-  three levels from 1 kOhm only (57 clocked periods in place of about 110), and the same search with each
-  level also read from 10 MOhm is a record, `make trim-record`, that no row reads. trim_sweep no longer
-  repeats three hold tests that trim_search's line and model_error_pa already give (47 clocked periods in
-  place of 65). The clock-stopped windows, cheap per period, wait 4 periods and run from the last clocked
-  level downwards, because after an upward step of IN with the clock stopped the current at ff_hot still
-  fell by 3 to 25 % a period (ff_hot samples 2 and 3 of that run).
+- So the cut is in clocked periods. With Cint 3.2 pF (Integrator) the waits shrink; trim_search reads
+  each level once, 0.85 and 1.5 V from 1 kOhm and 0.2 V from 10 MOhm (61 clocked periods in place of
+  about 110), and the same search with each level read from both sources is a record,
+  `make trim-record`, that no row reads. trim_sweep no longer repeats three hold tests that trim_search's
+  line and model_error_pa already give (49 clocked periods in place of 65). The clock-stopped windows,
+  cheap per period, wait 4 periods and run from the last clocked level downwards, because after an
+  upward step of IN with the clock stopped the current at ff_hot still fell by 3 to 25 % a period (ff_hot samples 2 and 3 of that run).
