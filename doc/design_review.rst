@@ -384,8 +384,8 @@ Found while closing the corners, each from a run named in the row.
        589 us), and buffer_tran did so at ss_cold and 0.85 V (146 ns), so CI has no startup or
        terminal-voltage figure.
      - S
-     - in now carries its 40 fF wire load, which mends buffer_tran. startup at tt still stops; the cause
-       at node in is not found yet.
+     - in now carries its 40 fF wire load, which mends buffer_tran and startup at ss_cold (`signoff sim`).
+       startup at tt still stops at 474 us; the cause at node in is not found yet.
      - startup and buffer_tran at every corner (CI)
      - yes, failing
 

@@ -280,7 +280,8 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   buffer_tran at ss_cold and 0.85 V stopped at 146 ns and startup's 1 us ramp run at tt (474 us) and
   ss_cold (589 us) stopped with "timestep too small" at node in. in had no wire load, although its
   track runs from the pin to the sample-and-hold and the comparator's swap gates. With 40 fF on it
-  buffer_tran at ss_cold and 0.85 V passes (0.0044 mV, `signoff sim`), but startup at tt still stops at
+  buffer_tran at ss_cold and 0.85 V passes (0.0044 mV) and startup passes at ss_cold (53.6 us, worst
+  pair 3.28 V) and ff_hot (35.4 us, 3.91 V) in `signoff sim` runs, but startup at tt still stops at
   474 us, 1.6 periods after the phases start. Not mended yet.
 
 ## Layout
