@@ -380,12 +380,12 @@ Found while closing the corners, each from a run named in the row.
      - trim_search at ff_hot (CI)
      - no
    * - L7
-     - startup's 1 us ramp run stops with "timestep too small" at node in (tt at 474 us, ss_cold at
+     - startup's 1 ms ramp run stops with "timestep too small" at node in (tt at 474 us, ss_cold at
        589 us), and buffer_tran did so at ss_cold and 0.85 V (146 ns), so CI has no startup or
        terminal-voltage figure.
      - S
      - in now carries its 40 fF wire load, which mends buffer_tran and startup at ss_cold (`signoff sim`).
-       startup at tt still stops at 474 us; the cause at node in is not found yet.
+       startup at tt still stops at 474 us, just after vdd (1.56 V) rises past IN (1.5 V); not mended.
      - startup and buffer_tran at every corner (CI)
      - yes, failing
 

@@ -40,7 +40,7 @@ dummy drivers' boost and ground capacitors doubled, ..." (tt: 3.3 V, 27 C; ss_co
 schematic. That run ended SIGNOFF FAIL after 6,818 s, before the switch core's own configuration ran:
 buffer_tran at ss_cold and 0.85 V and startup at tt and ss_cold stopped with "timestep too small" at node
 in, which had no wire load. With the 40 fF wire load now on in, buffer_tran at ss_cold and 0.85 V passes
-in a `signoff sim` run, and so does startup at ss_cold and ff_hot, but startup at tt still stops at 474 us, so CI is not green (design review L7); no
+in a `signoff sim` run, and so does startup at ss_cold and ff_hot, but startup's 1 ms ramp run at tt still stops at 474 us, just after vdd rises past IN, so CI is not green (design review L7); no
 full CI run has been made since. 11 of 23
 specification items passed. `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md.
 Rows that are missed or not built stand, with their reasons, in signoff/pending.

@@ -277,12 +277,13 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   of clock-related current there, while at 0.85 and 1.5 V the two agreed within 0.04 pA. Nodes left at
   the earlier level may still be leaking into IN. Not mended yet (design review L6).
 - In the CI run of commit "Switch core: dummy drivers' boost and ground capacitors doubled, ...",
-  buffer_tran at ss_cold and 0.85 V stopped at 146 ns and startup's 1 us ramp run at tt (474 us) and
+  buffer_tran at ss_cold and 0.85 V stopped at 146 ns and startup's 1 ms ramp run at tt (474 us) and
   ss_cold (589 us) stopped with "timestep too small" at node in. in had no wire load, although its
   track runs from the pin to the sample-and-hold and the comparator's swap gates. With 40 fF on it
   buffer_tran at ss_cold and 0.85 V passes (0.0044 mV) and startup passes at ss_cold (53.6 us, worst
   pair 3.28 V) and ff_hot (35.4 us, 3.91 V) in `signoff sim` runs, but startup at tt still stops at
-  474 us, 1.6 periods after the phases start. Not mended yet.
+  474 us of the 1 ms ramp, where vdd (1.56 V) has just risen past IN (1.5 V, applied from the start
+  through 1 kOhm), so the input's junctions to the wells turn off there. Not mended yet.
 
 ## Layout
 
