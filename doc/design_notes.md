@@ -283,7 +283,7 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   buffer_tran at ss_cold and 0.85 V passes (0.0044 mV) and startup passes at ss_cold (53.6 us, worst
   pair 3.28 V) and ff_hot (35.4 us, 3.91 V) in `signoff sim` runs, but startup at tt still stops at
   474 us of the 1 ms ramp, where vdd (1.56 V) has just risen past IN (1.5 V, applied from the start
-  through 1 kOhm), so the input's junctions to the wells turn off there. Not mended yet.
+  through 1 kOhm). The cause is not found and not mended yet.
 
 ## Layout
 
