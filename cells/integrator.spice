@@ -16,7 +16,7 @@ xswn inn ph1 minus vss sg13_hv_nmos w=1u l=0.5u ; on in ph1
 
 * INTEGRATOR
 xamp vdd vss plus minus out nbias pbias integrator_amplifier
-xcint out minus cap_cmim w=46u l=46u ; Cint 3.2 pF, G about 0.8 with the offset amplifier's 4 uS
+xcint out minus cap_cmim w=46u l=46u ; Cint 3.2 pF, G 0.56 to 0.72 a period with the offset amplifier's 4 uS (az_loop)
 xcref plus vref cap_cmim w=46u l=46u ; matches Cint, the plus side integrates outp
 
 * COMMON-MODE SENSE
