@@ -54,13 +54,18 @@ $(BUILD)/sar/trim_sar_tb.vvp: rtl/trim_sar.sv tb/trim_sar_tb.sv
 sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
 	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
 
+# The other configurations run beside the buffer's, whose last benches leave cores idle; their logs follow
+# its own. The pending list is printed whatever the verdicts.
 signoff: venv layout
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "OPEN ITEMS (signoff/pending)"
-	@cat signoff/pending
+	@mkdir -p $(BUILD)/logs
+	@status=0; jobs=""; \
+	for config in $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    log=$(BUILD)/logs/$$(basename $$config .toml).log; \
+	    signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$log"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do wait $${job%%:*} || status=1; cat $${job#*:}; done; \
+	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 # LAYOUT
 # The core is drawn with the PDK's PCells, which need KLayout's own Python.

@@ -385,7 +385,10 @@ Found while closing the corners, each from a run named in the row.
        terminal-voltage figure.
      - S
      - in now carries its 40 fF wire load, which mends buffer_tran and startup at ss_cold (`signoff sim`).
-       startup at tt still stops at 474 us, just after vdd (1.56 V) rises past IN (1.5 V); not mended.
+       The stop at tt came at the moment the HOLD, STROBE and SWAP level shifters flipped from the wrong
+       power-up state (y high with a low input, until vlogic reached 0.57 V). Each shifter now has 20 fF
+       from y to vss and from yb to vdd, which starts it in the state of a low input; startup at tt
+       passes (`signoff sim`: 44.6 us, 3.51 V).
      - startup and buffer_tran at every corner (CI)
-     - yes, failing
+     - yes
 

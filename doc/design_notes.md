@@ -284,6 +284,17 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   pair 3.28 V) and ff_hot (35.4 us, 3.91 V) in `signoff sim` runs, but startup at tt still stops at
   474 us of the 1 ms ramp, where vdd (1.56 V) has just risen past IN (1.5 V, applied from the start
   through 1 kOhm). The cause is not found and not mended yet.
+- The cause: the level shifters of HOLD, STROBE and SWAP. Below about 0.55 V of vlogic neither of a
+  shifter's pull-downs conducts, and the gates of its latch pmos couple to vdd, so y rose with vdd
+  although the input was low; HOLD, STROBE and SWAP stood high through most of the ramp. At 474 us
+  (vlogic 0.57 V) the three latches flipped at once, with the retiming flops behind them, and the time
+  step failed there, whatever the step cap (0.1 or 0.05 us), gmin (1e-15), itl4 (100), rshunt (1e10) or
+  chgtol (1e-14), whatever IN (1.5 or 1.45 V) and its source (1 or 10 kOhm); a 1.1 ms vdd ramp moved the failure
+  to 443 us (scratch copies of the failing deck, stopped at 0.5 ms). Two 20 fF capacitors in each shifter,
+  y to vss and yb to vdd, now divide vdd so that the latch starts in the state of a low input at any ramp
+  rate (a shifter alone on a 1 ms ramp keeps y at 0 throughout; with a high input it flips once vlogic
+  passes a threshold). The rise of y slows from 3.0 to 4.1 ns at tt; clock_phases' gaps stay 11.5 to
+  16.8 ns at the three corners. startup at tt passes (`signoff sim`: 44.6 us, worst pair 3.51 V).
 
 ## Layout
 
