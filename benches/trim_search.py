@@ -19,7 +19,10 @@ SAVED = ["qm", "xdut.inp", "in", "out"]
 # on to 1.5 V by 30 to 70 pA, so the 1.5 V window waits longest. IN's capacitance through 10 MOhm keeps about
 # 0.55 of its own a period. The bench fails at the first window that has not settled.
 WINDOW = 2
-SETTLE_CODE = 3      # the trim level follows the line at the same IN, after the code change
+# The trim level follows the line at the same IN, after the code change. With 3 periods the first window of
+# ff_hot sample 2 read 0.3868 and 0.3809 pA, still falling; two more take a settling difference down by
+# (1 - G)^2, 0.19 at ss_cold.
+SETTLE_CODE = 5
 SETTLE_HIGH = 8
 SETTLE_STEP = {0.2: 9, 1.5: 12}
 

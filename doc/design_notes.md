@@ -372,6 +372,12 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   in the first clocked periods. abstol 1e-12, vntol 1e-6 and chgtol 1e-16 at reltol 1e-4 took 162 s but
   moved the per-period currents by 0.02 to 0.03 pA. trap at the CI tolerances took 186 s and stayed within
   0.005 pA of gear over the compared periods; it was not taken, for a 1.3 times gain and trap's ringing.
+- A copy of the same deck's first 12 periods (tt sample 1, four runs at once) spent 3,850 time points on a
+  clocked period: 1,853 within 0.9 us of the rising clock edge and 1,617 within 0.62 us of the falling one,
+  nearly all in the first 40 ns after each edge, where the phases, their boosted gates and the level
+  shifters switch one after another. trap took 0.74 of gear's time and trtol 10 took 0.90; neither is
+  taken, since the plan runs the input-current benches with gear. vntol 1e-8 cost 5 % more and moved the
+  per-period currents by up to 0.008 pA at 9 to 51 pA.
 - So the cut is in clocked periods. With Cint 3.2 pF (Integrator) the waits shrink; trim_search reads
   each level once, 0.85 and 1.5 V from 1 kOhm and 0.2 V from 10 MOhm (61 clocked periods in place of
   about 110), and the same search with each level read from both sources is a record,
@@ -379,3 +385,9 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   line and model_error_pa already give (49 clocked periods in place of 65). The clock-stopped windows,
   cheap per period, wait 4 periods and run from the last clocked level downwards, because after an
   upward step of IN with the clock stopped the current at ff_hot still fell by 3 to 25 % a period (ff_hot samples 2 and 3 of that run).
+- In the CI run of commit "Switch core: dummy drivers' boost and ground capacitors doubled, ..." the
+  configurations ran one after the other, and decision_polarity, the last row, ran its 62 periods alone
+  for the last 22 minutes. `make signoff` now runs the switch core's configuration beside the buffer's
+  (225 s on its own, under load from other runs), and decision_polarity runs each of its four cases as a
+  job of 23 periods (`signoff sim` at tt: 0 errors, the four decisions 0, 1, 1, 0). trim_search waits 5
+  periods after the code change in place of 3 (63 clocked periods).
