@@ -87,7 +87,8 @@ def plan(high_impedance=False):
 
 
 def sample_sensor(line, capacitance, offset):
-    """The sensor model with this sample's hold capacitance, pedestal and comparator offset."""
+    """The sensor model with this sample's hold capacitance and comparator offset. The pedestal of HOLD's
+    edge is printed but left out: the preamplifier stores it with OUT minus IN at the release."""
     pedestal = float(np.mean([value[1] for value in line.values()]))
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     charge_noise = sensor.charge_noise_v(capacitance, kelvin)
@@ -95,7 +96,7 @@ def sample_sensor(line, capacitance, offset):
     print(f"pedestal_mv = {pedestal * 1e3:.4f}")
     print(f"comparator_offset_mv = {offset * 1e3:.4f}")
     print(f"charge_noise_mv = {charge_noise * 1e3:.4f}")
-    return sensor.Sensor(capacitance, offset_v=offset, noise_v=float(np.hypot(hold.NOISE_V, charge_noise)), pedestal_v=pedestal)
+    return sensor.Sensor(capacitance, offset_v=offset, noise_v=float(np.hypot(hold.NOISE_V, charge_noise)))
 
 
 def window_name(source, level):

@@ -266,9 +266,11 @@ figures from `signoff sim` runs named in each row.
        offsets of its pair and mirror are stored together. IN sees one swap gate and one 80 um2 gate
        (about 0.18 pF), and the latch's kick stays behind the preamplifier. (d) The model's hold time is
        derived from the logic's parameters (512-period window, HOLD at count 8, strobe at the last count:
-       503 periods), and a test reads them from the RTL. (a) The preamplifier's noise has a .noise
-       estimate (25 to 31 uV), but the sensor model still uses its 0.12 mV budget, and (c) INP in hold is
-       not reduced (sensor_budget and sensor_resolution in signoff/pending).
+       503 periods), and a test reads them from the RTL; the decision sees the 495 of them from the
+       release to the strobe, and the pedestal of HOLD's edge, stored at the release, is left out of the
+       model. (a) The preamplifier's noise has a .noise estimate (25 to 31 uV), but the sensor model
+       still uses its 0.12 mV budget, and (c) INP in hold is not reduced (sensor_budget in
+       signoff/pending).
      - comparator_tran and comparator_noise (block benches at tt, ss_cold and ff_hot); trim_search
        (comparator_offset_mv); decision_polarity at tt; tests/test_sensor.py; sar_bench
      - partly

@@ -9,13 +9,19 @@ PERIOD = 62.5e-6
 WINDOW_PERIODS = 512  # one decision of the trim logic, sample and hold
 SAMPLE_PERIODS = 8    # HOLD rises at this count
 HOLD_PERIODS = WINDOW_PERIODS - SAMPLE_PERIODS - 1  # retimed HOLD rise to retimed STROBE at the last count
+# The comparator's preamplifier stores OUT minus IN, with its own offset, until the retime cell's release
+# at the eighth tick after HOLD (a chain of eight flops), so the pedestal of HOLD's edge and whatever OUT
+# minus IN did before the release are stored away. The decision sees the drift from release to strobe.
+RELEASE_PERIODS = 8
+SEEN_PERIODS = HOLD_PERIODS - RELEASE_PERIODS
 RESET_CODE = 16
 BOLTZMANN = 1.380649e-23
 NODE_A_F = 0.25e-12   # node A in hold (offset amplifier gate, S1, S3 and dummy 1 junctions), design estimate
 
 
-def charge_noise_v(hold_f, kelvin, node_f=NODE_A_F, periods=HOLD_PERIODS):
-    """Random charge that S1, S3 and S2 move onto CH over a window, kT*C_A each period, as a voltage on CH."""
+def charge_noise_v(hold_f, kelvin, node_f=NODE_A_F, periods=SEEN_PERIODS):
+    """Random charge that S1, S3 and S2 move onto CH from release to strobe, kT*C_A each period, as a
+    voltage on CH."""
     return math.sqrt(periods * BOLTZMANN * kelvin * node_f) / hold_f
 
 
@@ -24,8 +30,8 @@ class Sensor:
     hold_f: float              # CH plus the parasitics of INP
     offset_v: float = 0.0      # comparator offset, referred to its input
     noise_v: float = 0.0       # comparator noise, rms per decision
-    pedestal_v: float = 0.0    # OUT minus IN that does not swap: pedestal, ripple, leakage
-    periods: int = HOLD_PERIODS
+    pedestal_v: float = 0.0    # a change of OUT minus IN after the release that the current does not make
+    periods: int = SEEN_PERIODS
 
     def drift_v(self, current_pa):
         """OUT minus IN at the strobe. Current into IN discharges CH, so OUT falls."""

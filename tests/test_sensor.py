@@ -32,9 +32,10 @@ def test_offset_beyond_every_drift_keeps_every_bit():
 
 
 def test_drift_sign_and_size():
-    # 0.1 pA over 503 periods on 2.5 pF is 1.26 mV, OUT falling
-    assert sensor.Sensor(HOLD).drift_v(0.1) == pytest.approx(-1.2575e-3, rel=1e-3)
-    assert sensor.Sensor(HOLD).drift_v(-0.2) == pytest.approx(2.515e-3, rel=1e-3)
+    # 0.1 pA over the 495 periods from release to strobe on 2.5 pF is 1.24 mV, OUT falling
+    assert sensor.Sensor(HOLD).drift_v(0.1) == pytest.approx(-1.2375e-3, rel=1e-3)
+    assert sensor.Sensor(HOLD).drift_v(-0.2) == pytest.approx(2.475e-3, rel=1e-3)
+    assert sensor.Sensor(HOLD, periods=503).drift_v(0.1) == pytest.approx(-1.2575e-3, rel=1e-3)
 
 
 def test_decisions_swap():
@@ -47,8 +48,8 @@ def test_resolution_grows_with_offset():
     clean = sensor.resolution_pa(sensor.Sensor(HOLD, noise_v=0.12e-3), trials=50)
     offset = sensor.resolution_pa(sensor.Sensor(HOLD, offset_v=1.0e-3, noise_v=0.12e-3), trials=50)
     assert clean < 0.1 < offset
-    # offset plus about four sigma of noise, over 12.6 mV per pA
-    assert offset == pytest.approx((1.0e-3 + 0.45e-3) / 12.575e-3, abs=0.02)
+    # offset plus about four sigma of noise, over 12.4 mV per pA
+    assert offset == pytest.approx((1.0e-3 + 0.45e-3) / 12.375e-3, abs=0.02)
 
 
 def test_line_through_in_either_order():
@@ -58,10 +59,11 @@ def test_line_through_in_either_order():
 
 
 def test_charge_noise_known_value():
-    # 503 periods of kT*0.25 pF at 300 K on 2 pF is 0.361 mV rms
-    assert sensor.charge_noise_v(2e-12, 300.0) == pytest.approx(0.3609e-3, rel=1e-3)
-    assert sensor.charge_noise_v(4e-12, 300.0) == pytest.approx(0.3609e-3 / 2, rel=1e-3)
-    assert sensor.charge_noise_v(2e-12, 300.0, node_f=1e-12) == pytest.approx(2 * 0.3609e-3, rel=1e-3)
+    # 495 periods of kT*0.25 pF at 300 K on 2 pF is 0.358 mV rms
+    assert sensor.charge_noise_v(2e-12, 300.0) == pytest.approx(0.3580e-3, rel=1e-3)
+    assert sensor.charge_noise_v(4e-12, 300.0) == pytest.approx(0.3580e-3 / 2, rel=1e-3)
+    assert sensor.charge_noise_v(2e-12, 300.0, node_f=1e-12) == pytest.approx(2 * 0.3580e-3, rel=1e-3)
+    assert sensor.charge_noise_v(2e-12, 300.0, periods=503) == pytest.approx(0.3609e-3, rel=1e-3)
 
 
 def test_window_matches_the_trim_logic():
@@ -71,3 +73,21 @@ def test_window_matches_the_trim_logic():
     assert int(parameters["WINDOW_PERIODS"]) == sensor.WINDOW_PERIODS
     assert int(parameters["SAMPLE_PERIODS"]) == sensor.SAMPLE_PERIODS
     assert sensor.HOLD_PERIODS == 503
+
+
+def test_release_matches_the_retime_chain():
+    # the preamplifier leaves reset at the last flop of the retime cell's release chain
+    text = (Path(__file__).parent.parent / "cells" / "retime.spice").read_text()
+    chain = re.findall(r"^Xcount(\d+) ", text, flags=re.M)
+    assert len(chain) == sensor.RELEASE_PERIODS
+    assert re.search(rf"^Xcount{sensor.RELEASE_PERIODS} \S+ holdr release ", text, flags=re.M)
+    assert sensor.SEEN_PERIODS == 495
+
+
+def test_a_pedestal_before_the_release_does_not_move_a_decision():
+    # the trim search leaves the pedestal out; one left in would read as a current
+    stored = sensor.Sensor(HOLD)
+    counted = sensor.Sensor(HOLD, pedestal_v=-0.6e-3)
+    assert sensor.resolution_pa(stored, trials=20) < sensor.resolution_pa(counted, trials=20)
+    assert (stored.decide(0.02, False), stored.decide(0.02, True)) == (False, True)
+    assert (counted.decide(-0.02, False), counted.decide(-0.02, True)) == (False, True)

@@ -112,14 +112,14 @@ the falling one in a period at tt, in clusters of about 300 points within 2 ns a
 
 | Bench | Runs in CI | Periods a run | Tolerances |
 |---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then 32 for the three windows, stopping at the first unsettled one, then 19 with the clock stopped, after two comparator staircases | input current, KLU |
+| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then 34 for the three windows, stopping at the first unsettled one, then 19 with the clock stopped, after two comparator staircases | input current, KLU |
 | trim_sweep | 3 | 49, then 7 with the clock stopped | input current, KLU |
 | buffer_tran | 9 | 14 | voltage |
 | ac_buffer | 9 | 10, 50 ns step cap | voltage |
 | startup | 3, two ramps each | 14 and 27, 0.25 and 0.1 us step caps | voltage |
-| decision_polarity | 1 | 62 | voltage |
+| decision_polarity | 4, one for each case | 23 | voltage |
 | ac_integrator | 3 | .ac on three blocks | signoff's |
-| trim_record (`make trim-record`, not in CI) | 1 | 29 for the line, then 62 for six windows, then 19 stopped | input current, KLU |
+| trim_record (`make trim-record`, not in CI) | 1 | 29 for the line, then 64 for six windows, then 19 stopped | input current, KLU |
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
 | untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
 
@@ -134,7 +134,7 @@ three trim sweeps, about 50 minutes each, and decision_polarity, which starts la
 | Command | What it does |
 |---|---|
 | `make sim` | Whole-buffer transient (buffer_tran) at one corner: `make sim CORNER=ss TEMP=0 VDD=3.0` |
-| `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/ (the switch core's beside the buffer's), then prints signoff/pending |
 | `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step): recovery time and peak error; it has no row and CI does not run it |
 | `make trim-record` | the trim search with every level also read from 10 MOhm, a record longer than CI's run: `make trim-record CORNER=ff` |
 | `make mc SEEDS=8` | buffer_tran and the code-16 current (untrimmed) over fixed mismatch seeds at tt, tabled per seed (doc/mc.md) |

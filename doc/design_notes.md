@@ -200,6 +200,17 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   power-up and drew 166 uA at ff_hot. It now runs on holdr; the idle current before the first tick is
   14.7 uA a retime cell at ff_hot (10.0 before), 0.77 uA at tt and 0.06 uA at ss_cold.
 
+- The sensor model still counted the pedestal of HOLD's edge as drift, although the preamplifier stores
+  OUT minus IN at the release, eight ticks after HOLD. A pedestal of 0.37 to 0.67 mV (the CI run of
+  commit "decision_polarity: one job a case; ...") read like 0.05 to 0.08 pA of current to the model, in
+  resolution_pa (0.13 to 0.17 pA) and in the SAR's decisions. The model now sees the drift from release
+  to strobe, 495 periods, and leaves the pedestal out; a test reads the release chain's length from the
+  retime cell. With the same run's printed figures (line, capacitance, offset, seed) the model gives
+  resolution_pa 0.09 to 0.10 pA in all twelve samples, and the SAR picks one code lower in four of them
+  (tt samples 1 to 3, ss_cold sample 3), where the line crosses zero between two codes (a scratch
+  script; the old model reproduced every printed code and resolution). The comparator noise is still the
+  0.12 mV budget and node A the 0.25 pF estimate (sensor_budget).
+
 ## Whole buffer
 
 - The first whole-buffer run took about 400 CPU seconds per clock period: 700 MOS at about 10 us per
