@@ -360,8 +360,12 @@ Found while closing the corners, each from a run named in the row.
      - Cint and Cref 3.2 pF (G 0.56 to 0.72 after the offset step in az_loop). trim_search reads each
        level once (60 clocked periods), the 10 MOhm reading of every level is the record
        `make trim-record`, and trim_sweep dropped its three hold tests (47 clocked periods).
-     - The next full CI run; tests/test_trim_search.py checks the waits of both plans
-     - yes
+       The switch core's configuration now runs beside the buffer's, and decision_polarity runs its four
+       cases as four jobs of 23 periods; the CI run of commit "decision_polarity: one job a case; ..."
+       took 5,067 s, still over the 60-minute budget (ci_time in signoff/pending).
+     - The CI run named; tests/test_trim_search.py checks the waits of both plans,
+       tests/test_decision_polarity.py the cases
+     - partly
    * - L5
      - Through 1 kOhm at 0.2 V consecutive periods differed by up to 0.0135 pA with no trend while OUT
        minus IN stayed within 0.01 uV (tt sample 2, in two runs), so the window's agreement test failed

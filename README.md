@@ -34,31 +34,30 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 
 ## Results
 
-The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit "Switch core:
-dummy drivers' boost and ground capacitors doubled, ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot:
-3.6 V, 85 C). The switch core is the extracted layout in every whole-buffer bench; every other block is
-schematic. That run ended SIGNOFF FAIL after 6,818 s, before the switch core's own configuration ran:
-buffer_tran at ss_cold and 0.85 V and startup at tt and ss_cold stopped with "timestep too small" at node
-in, which had no wire load. With the 40 fF wire load now on in, buffer_tran at ss_cold and 0.85 V passes
-in a `signoff sim` run, and so does startup at ss_cold and ff_hot, but startup's 1 ms ramp run at tt still stops at 474 us, just after vdd rises past IN, so CI is not green (design review L7); no
-full CI run has been made since. 11 of 23
-specification items passed. `make test` rewrites the whole table in build/signoff/ourazb/spec/table.md.
-Rows that are missed or not built stand, with their reasons, in signoff/pending.
+The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit
+"decision_polarity: one job a case; ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C).
+The switch core is the extracted layout in every whole-buffer bench; every other block is schematic.
+That run took 5,067 s and ended SIGNOFF OPEN for ourazb (13 of 23 specification items passed, everything
+that failed is in signoff/pending) and SIGNOFF PASS for switch_core. The sensor model has changed since
+(commit "Sensor model: ..."): the resolution and SAR figures below come from the model of that run.
+`make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are missed or not
+built stand, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.0016 / 0.0012 / 0.0011 | 0.0043 / no figure / 0.0048 | 0.0005 / 0.0023 / 0.0005 | met at tt; one ss_cold run failed |
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.0016 / 0.0012 / 0.0011 | 0.0043 / 0.0043 / 0.0048 | 0.0005 / 0.0023 / 0.0005 | met |
 | supply_current | 0.4 mA max | 0.175 | | | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.83 to 1.88 | 2.39 to 2.43 | met |
-| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.8 | 63.4 to 63.7 | 56.8 to 58.6 | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.84 to 1.88 | 2.39 to 2.43 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.8 | 63.4 to 63.8 | 56.8 to 58.5 | met |
 | integrator_phase_margin | 50 deg min | 101.9 | 102.9 | 102.9 | met |
-| startup, terminal_voltage | 100 us, 3.6 V max | no figure | no figure | not taken | not measured (see above) |
-| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.150, 0.262 | 0.137, 0.225 | 0.168, 0.302 | met |
+| startup (settling to ready) | 100 us max | 44.6 | 53.6 | 35.4 | met |
+| terminal_voltage | 3.6 V max | 3.51 | 3.15 | 3.88 | missed at ff_hot |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.153, 0.263 | 0.136, 0.226 | 0.168, 0.306 | met |
 | untrimmed_in_range | 0 pA min | 2.82 | 2.49 | 3.19 | met |
-| iin_untrimmed (code 16, reported) | none | -0.023 | 0.008 | -0.014 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | 0.057 to 0.087 | 0.21 to 0.65 | 0.33 to 0.53 (3 samples) | one ff_hot sample unsettled |
-| sensor_resolution (4 samples) | 0.1 pA max | 0.15 | 0.13 to 0.14 | 0.16 to 0.17 | missed |
-| decision_polarity (project row) | 0 errors | 0 | | | met |
+| iin_untrimmed (code 16, reported) | none | -0.019 | 0.012 | -0.015 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | 0.052 to 0.157 | 0.075 to 0.470 | 0.319 to 0.563 (3 samples) | one ff_hot sample unsettled |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.15 | 0.13 to 0.14 | 0.16 to 0.17 | missed (model of that run) |
+| decision_polarity (project row, 4 cases) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
@@ -67,11 +66,15 @@ period; the two-period agreement is listed as sweep_windows in signoff/pending.
 
 The trim search (trim_search) trims each sample at 0.85 V from the hold-mode line and then reads the
 chosen code in normal mode at 0.85 and 1.5 V through 1 kOhm and at 0.2 V through 10 MOhm, each window
-from two periods that must agree within 0.005 pA. In the run above it chose codes 12 to 17, read INP's
-hold capacitance as 3.76 to 4.25 pF, and eleven of twelve samples read every window. ff_hot sample 2
-stopped at its first window (consecutive periods 0.0059 pA apart). At ss_cold the normal-mode current sat
-0.44 to 0.53 pA below the hold-mode line that the SAR trims against. `make trim-record` runs the same
-search with every level read from both sources; it has not been run on the current cells.
+from two periods that must agree within 0.005 pA. In the run above it chose codes 14 to 21, read INP's
+hold capacitance as 3.75 to 4.25 pF, and eleven of twelve samples read every window. ff_hot sample 1
+stopped at its first window, five periods after the code change (0.2433 and 0.2342 pA). The normal-mode
+current sat within 0.43 pA of the hold-mode line that the SAR trims against (model_error_pa). The sensor
+model of that run counted the pedestal of HOLD's edge, which the comparator's preamplifier stores at the
+release; the model now leaves it out, and from that run's printed figures it gives a resolution of 0.09
+to 0.10 pA in every sample and one code lower in four of the eight tt and ss_cold samples (a scratch
+computation, doc/design_notes.md, Comparator). `make trim-record` runs the same search with every level
+read from both sources; it has not been run on the current cells.
 
 The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
 code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
@@ -123,11 +126,13 @@ the falling one in a period at tt, in clusters of about 300 points within 2 ns a
 | buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
 | untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
 
-The ourazb configuration of the CI run above took 6,818 s on 8 cores with nothing else running, against
-CI's limit of 7,200 s, the 60-minute budget and the specification's aim of 30 minutes (ci_time in
-signoff/pending). Its twelve trim searches ran as a first wave of eight and a second of four beside the
-three trim sweeps, about 50 minutes each, and decision_polarity, which starts last, ran alone for the last
-22 minutes.
+The CI run above took 5,067 s on 8 cores with nothing else running (the ourazb configuration 5,034 s,
+the switch core's beside it), against CI's limit of 7,200 s, the 60-minute budget and the
+specification's aim of 30 minutes (ci_time in signoff/pending). Its twelve trim searches ran as a first
+wave of eight and a second of four, about 43 minutes each, beside the three trim sweeps and the shorter
+benches; the four decision_polarity jobs no longer leave one run alone at the end. The run before it,
+with the configurations one after the other and decision_polarity as one job of 62 periods, spent
+6,818 s in the ourazb configuration alone.
 
 ## Commands
 
