@@ -394,7 +394,8 @@ Found while closing the corners, each from a run named in the row.
        The stop at tt came at the moment the HOLD, STROBE and SWAP level shifters flipped from the wrong
        power-up state (y high with a low input, until vlogic reached 0.57 V). Each shifter now has 20 fF
        from y to vss and from yb to vdd, which starts it in the state of a low input; startup at tt
-       passes (`signoff sim`: 44.6 us, 3.51 V).
+       passes (`signoff sim`: 44.6 us, 3.51 V). In the CI run of commit "decision_polarity: one job a
+       case; ..." startup and buffer_tran passed at every corner and input level.
      - startup and buffer_tran at every corner (CI)
      - yes
 
