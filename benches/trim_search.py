@@ -21,7 +21,7 @@ SAVED = ["qm", "xdut.inp", "in", "out"]
 WINDOW = 2
 # The trim level follows the line at the same IN, after the code change. With 3 periods the first window of
 # ff_hot sample 2 read 0.3868 and 0.3809 pA, still falling; two more take a settling difference down by
-# (1 - G)^2, 0.19 at ss_cold.
+# (1 - G)^2, 0.19 at ss_cold. In the next CI run ff_hot sample 1 still read 0.2433 and 0.2342 pA after 5.
 SETTLE_CODE = 5
 SETTLE_HIGH = 8
 SETTLE_STEP = {0.2: 9, 1.5: 12}

@@ -402,3 +402,7 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   (225 s on its own, under load from other runs), and decision_polarity runs each of its four cases as a
   job of 23 periods (`signoff sim` at tt: 0 errors, the four decisions 0, 1, 1, 0). trim_search waits 5
   periods after the code change in place of 3 (63 clocked periods).
+- In the CI run of commit "decision_polarity: one job a case; ...", the first with both changes, the whole
+  run took 5,067 s (the ourazb configuration 5,034 s) and ended SIGNOFF OPEN. Five periods after the code
+  change were still not enough for ff_hot sample 1, whose first window read 0.2433 and 0.2342 pA, falling
+  faster than noise but slower than the loop's G of 0.72 a period would give; the cause is not found.
