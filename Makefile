@@ -13,11 +13,11 @@ SEEDS  ?= 8
 
 .PHONY: sim step trim-record test pytest sar-bench signoff venv mc crossings layout pex trim model datasheet clean
 
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
 
 # The step recovery is reported and has no row, so signoff run and CI leave it out.
-step: venv
+step: venv layout
 	signoff sim $(CONFIG) buffer_step --corner ss_cold --out $(BUILD)/signoff/step
 
 # The trim search with every level also read from 10 MOhm, a record longer than CI's run (no row reads it).
@@ -26,7 +26,7 @@ trim-record: venv layout
 
 # Mismatch samples at tt: the settled error with the null correction at start and end, and the code-16
 # current. Neither bench has a row with samples, so signoff run and CI leave this out.
-mc: venv
+mc: venv layout
 	signoff sim $(CONFIG) buffer_tran untrimmed --corner tt --samples $(SEEDS) --at vin=0.85 -j $(or $(CORES),8) --out $(BUILD)/signoff/mc
 	$(PYTHON) -m ourazb.mc $(BUILD)/signoff/mc | tee $(BUILD)/signoff/mc/table.md
 

@@ -1,7 +1,8 @@
-"""Trim search of one sample in one transient: hold-mode current at codes 0, 16 and 31, the SAR against the
-sensor model, then the chosen code in normal mode at three input levels, 0.2 V through 10 MOhm and the
-others through 1 kOhm. With --high-impedance the record reads every level from both; that record is a make
-target, not a CI run."""
+"""Trim search of one sample in one paused transient: the hold-mode line at codes 16, 0 and 31, the SAR
+against the sensor model, then the chosen code in hold mode and in normal mode at three input levels, 0.2 V
+through 10 MOhm and the others through 1 kOhm, each clocked window followed by its own clock-stopped one.
+With --high-impedance the record reads every level from both sources; that record is a make target, not a
+CI run."""
 
 import os
 import sys
@@ -11,79 +12,90 @@ import numpy as np
 from ourazb import bench, charge, hold, sensor
 
 LEVELS = (hold.VIN_TRIM, 0.2, 1.5)
-SAVED = ["qm", "xdut.inp", "in", "out"]
-
-# Periods of each normal-mode window, and the clocked periods it waits first. The input current moves by
-# about 25 pA per mV of OUT minus IN, and the loop removes 0.56 (ss_cold) to 0.72 (ff_hot) of an error a
-# period (az_loop, Cint 3.2 pF). The 0.65 V step to 0.2 V kicks the current by about 1 pA and the 1.3 V step
-# on to 1.5 V by 30 to 70 pA, so the 1.5 V window waits longest. IN's capacitance through 10 MOhm keeps about
-# 0.55 of its own a period. The bench fails at the first window that has not settled.
-WINDOW = 2
-# The trim level follows the line at the same IN, after the code change. With 3 periods the first window of
-# ff_hot sample 2 read 0.3868 and 0.3809 pA, still falling; two more take a settling difference down by
-# (1 - G)^2, 0.19 at ss_cold. In the next CI run ff_hot sample 1 still read 0.2433 and 0.2342 pA after 5.
-SETTLE_CODE = 5
-SETTLE_HIGH = 8
-SETTLE_STEP = {0.2: 9, 1.5: 12}
+SAVED = ["qm", "xdut.inp", "in", "out", "xdut.nullp", "xdut.vref"]
 
 # Source of each CI window. Through 1 kOhm, consecutive periods at 0.2 V differed by up to 0.0135 pA with
 # no trend in tt sample 2 (in two runs) while OUT minus IN stayed within 0.01 uV, so that level is read
 # through 10 MOhm, which smooths the source current. The record reads every level from both.
 SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
 
-# With the clock stopped a period takes about 125 time points against about 4,000 clocked, so these waits
-# cost little. The stopped windows run from the last clocked level downwards: after an upward step of IN
-# with the clock stopped, the current at ff_hot still fell by 3 to 25 % a period.
-SETTLE_STOPPED = 4
+# The run powers up at code 16 and 0.85 V and starts the capacitance test after POWER_UP periods. Every
+# window then slides one period at a time from its first possible period until three periods are in steady
+# state, at most SLIDE times, so each sample waits as long as its own loop needs.
+POWER_UP = 10
+SLIDE = 18
+STOPPED_AFTER = 2      # the first clock-stopped window starts this many periods after the clock stops
+PERIODS = 420          # the transient's length, never reached; alter takes at most about 490 PWL points
 
 
-def plan(high_impedance=False):
-    """The whole run. The transient stops after the line, and the chosen code replaces the placeholder.
-    Returns the schedule, the hold tests, the capacitance test, the pause, the clocked windows in the order
-    they run and the clock-stopped windows."""
-    schedule = bench.Schedule()
-    schedule.add("vin", 0, hold.VIN_TRIM)
-    schedule.add("source", 0, 0)
-    schedule.add("hold", 0, 0)
-    tests, steps, period = hold.add_line(schedule)
-    pause = period + 0.5
+class Search:
+    """The paused whole-buffer run and the windows read from it."""
 
-    # NORMAL MODE
-    # The code lands inside ph1 of the first normal period. The trim level comes first, where the line
-    # left IN. Each other level is reached through 1 kOhm, and a 10 MOhm window takes over half a period
-    # later, once IN has followed.
-    schedule.add("code", period + 0.9, hold.LINE_CODES[-1])
-    period += 1
-    windows = {}
-    for level in LEVELS:
-        sources = (0, 1) if high_impedance else (SOURCE[level],)
-        if level != hold.VIN_TRIM:
-            schedule.add("vin", period + 0.05, level)
-            schedule.add("source", period + 0.05, 0)
-            if sources[0]:
-                schedule.add("source", period + 0.55, 1)
-        period += SETTLE_CODE if level == hold.VIN_TRIM else SETTLE_STEP[level]
-        windows[(sources[0], level)] = period
-        period += WINDOW
-        if len(sources) > 1:
-            schedule.add("source", period + 0.05, 1)
-            period += SETTLE_HIGH
-            windows[(1, level)] = period
-            period += WINDOW
+    def __init__(self, paused, schedule):
+        self.paused, self.schedule = paused, schedule
+        self.time = self.nodes = None
+        self.period = None   # the period in which the run stands, a little past its quarter point
 
-    # CLOCK STOPPED
-    # The clock stops low, so the buffer rests in ph2 with ph3: S1 and S2 open, S3 and the dummies closed.
-    # The last clocked window ends a quarter period into the next period, so the clock runs one more.
-    period += 1
-    schedule.stopped_from = period
-    stopped = {}
-    for level in sorted(LEVELS, reverse=True):
-        schedule.add("vin", period + 0.05, level)
-        schedule.add("source", period + 0.05, 0)
-        stopped[level] = period + SETTLE_STOPPED
-        period += SETTLE_STOPPED + WINDOW
-    schedule.periods = period + 1
-    return schedule, tests, steps, pause, windows, stopped
+    def to(self, period):
+        self.time, self.nodes = self.paused.run_to(period)
+        self.period = period
+        return self.time, self.nodes
+
+    def currents(self, first, count):
+        return bench.window_charges(self.time, self.nodes["qm"], first, count) / bench.PERIOD * 1e12
+
+    def null_mv(self, periods):
+        """The null correction (nullp minus vref) in the hold of each period, where the integrator rests."""
+        times = (np.asarray(periods) + 0.75) * bench.PERIOD
+        return np.interp(times, self.time, self.nodes["xdut.nullp"] - self.nodes["xdut.vref"]) * 1e3
+
+    def window(self, name, changed, first, slide=SLIDE):
+        """The first window of three periods from `first` on that is in steady state, sliding a period at a
+        time. Prints its current, where it started, OUT minus IN at its end and the loop gain that the null
+        correction shows after the change at period `changed`. Returns (first period, current)."""
+        for start in range(first, first + slide + 1):
+            self.to(start + charge.WINDOW_PERIODS)
+            try:
+                value = charge.steady_pa(self.currents(start, charge.WINDOW_PERIODS), where=f" in window {name}")
+            except charge.MeasurementError as error:
+                if start == first + slide:
+                    raise charge.MeasurementError(f"{error}, {slide} periods after its first possible one") from None
+                continue
+            end = (start + charge.WINDOW_PERIODS + 0.25) * bench.PERIOD
+            print(f"{name}_first = {start}")
+            print(f"{name}_waited = {start - changed}")
+            print(f"{name}_error_mv = {float(np.interp(end, self.time, self.nodes['out'] - self.nodes['in'])) * 1e3:.4f}")
+            if self.schedule.running(start):
+                gain = loop_gain(self.null_mv(range(int(changed), start + charge.WINDOW_PERIODS)))
+                if gain is not None:
+                    print(f"{name}_loop_gain = {gain:.3f}")
+            return start, value
+
+    def stop_clock(self):
+        """Hold the clock low from the next period on; returns that period."""
+        stop = self.period + 1
+        self.schedule.stops.append((stop, PERIODS))
+        return stop
+
+    def restart_clock(self):
+        """Start the clock again from the next period; returns that period."""
+        first, _ = self.schedule.stops[-1]
+        self.schedule.stops[-1] = (first, self.period + 1)
+        return self.period + 1
+
+
+def loop_gain(null_mv):
+    """1 minus the mean ratio of consecutive steps of the null correction, over the steps after a change
+    that stand clear of the settled wobble (a tenth of the first step). None when there are fewer than two."""
+    steps = np.diff(null_mv)
+    if len(steps) < 2 or steps[0] == 0:
+        return None
+    clear = np.abs(steps) > 0.1 * abs(steps[0])
+    last = np.argmin(clear) if not clear.all() else len(steps)
+    if last < 2:
+        return None
+    ratios = steps[1:last] / steps[:last - 1]
+    return float(1 - np.mean(ratios))
 
 
 def sample_sensor(line, capacitance, offset):
@@ -103,12 +115,21 @@ def window_name(source, level):
     return f"{['1k', '10meg'][source]}_{level:g}v".replace(".", "p")
 
 
-def settled_window(name, time, nodes, first):
-    """Clocked or clock-stopped current of a window, after printing OUT minus IN at its end."""
-    end = (first + WINDOW + 0.25) * bench.PERIOD
-    error = float(np.interp(end, time, nodes["out"] - nodes["in"]))
-    print(f"{name}_error_mv = {error * 1e3:.4f}")
-    return bench.settled_pa(time, nodes["qm"], first)
+def order(high_impedance=False):
+    """The (source, level) of every normal-mode window in the order it runs; the trim level first."""
+    return [(source, level) for level in LEVELS for source in ((0, 1) if high_impedance else (SOURCE[level],))]
+
+
+def start_schedule():
+    """Power-up at code 16 and the trim level, then the capacitance test. Returns the schedule, the test
+    and the next free period."""
+    schedule = bench.Schedule(periods=PERIODS, marks=True)
+    schedule.add("vin", 0, hold.VIN_TRIM)
+    schedule.add("source", 0, 0)
+    schedule.add("hold", 0, 0)
+    schedule.add("code", 0, sensor.RESET_CODE)
+    steps, period = hold.add_capacitance_test(schedule, POWER_UP, hold.VIN_TRIM)
+    return schedule, steps, period
 
 
 def main():
@@ -118,43 +139,76 @@ def main():
     inputs = bench.Inputs.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     offset = hold.comparator_offset(inputs)
-    schedule, tests, steps, pause, windows, stopped = plan(high_impedance=bool(arguments))
-    names = bench.vectors(SAVED)
+    schedule, steps, period = start_schedule()
 
-    with inputs.session("search", "ourazb trim search", bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS),
-                        seconds=5700 if arguments else 3900) as run:
-        run.command(f"save {names}", f"stop when time > {pause * bench.PERIOD:.9g}", bench.transient(schedule),
-                    f"wrdata line.txt {names}")
-        time, nodes = bench.traces(inputs.folder, SAVED, "line.txt")
-        capacitance = hold.capacitance(time, nodes, steps)
-        line = hold.line_figures(time, nodes, tests)
-        for code, (current, _) in line.items():
-            print(f"hold_code{code}_pa = {current:.5f}")
+    netlist = bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)
+    with inputs.session("search", "ourazb trim search", netlist, seconds=9000 if arguments else 6000) as session:
+        run = Search(bench.Paused(session, schedule, inputs.vlogic, SAVED), schedule)
+
+        # HOLD-MODE LINE
+        # Each code is read in normal mode until three periods are in steady state, then held twice.
+        tests, normal = {}, {}
+        code, changed = sensor.RESET_CODE, period - 1
+        run.to(period - 1)
+        for line_code in hold.LINE_CODES:
+            if line_code != code:
+                code, changed = line_code, run.period
+                schedule.add("code", run.period + 0.05, code)
+            _, normal[code] = run.window(f"normal_code{code}", changed, run.period + 1)
+            tests[code], period = hold.add_hold_test(schedule, run.period)
+            run.to(period)
+        capacitance = hold.capacitance(run.time, run.nodes, steps)
+        line = hold.line_figures(run.time, run.nodes, tests)
+        for line_code, (current, _) in line.items():
+            print(f"hold_code{line_code}_pa = {current:.5f}")
         probe = sample_sensor(line, capacitance, offset)
         model = sensor.line_through(list(line), [value[0] for value in line.values()])
         code = sensor.search(model, probe, rng=np.random.default_rng(seed))
         print(f"code = {code}")
         print(f"resolution_pa = {sensor.resolution_pa(probe, seed=seed + 1):.3f}")
 
-        # Each window is read as soon as it is simulated, so the first one that has not settled ends the run.
-        placeholder = max(period for period, _ in schedule.code)
-        schedule.code = [(period, code if period == placeholder else value) for period, value in schedule.code]
-        run.command("delete all", *schedule.alter_code(inputs.vlogic))
-        measured = {}
-        for key, first in windows.items():
-            run.command(f"stop when time > {(first + WINDOW + 0.5) * bench.PERIOD:.9g}", "resume", "delete all",
-                        f"wrdata normal.txt {names}")
-            time, nodes = bench.traces(inputs.folder, SAVED, "normal.txt")
-            measured[key] = settled_window(f"iin_{window_name(*key)}", time, nodes, first)
-        run.command("resume", f"wrdata normal.txt {names}")
+        # CHOSEN CODE IN HOLD MODE
+        changed = run.period
+        schedule.add("code", run.period + 0.05, code)
+        run.window("normal_chosen", changed, run.period + 1)
+        chosen_test, period = hold.add_hold_test(schedule, run.period)
+        run.to(period)
+        held, _ = hold.hold_figures(run.time, run.nodes, chosen_test)
+        print(f"hold_chosen_pa = {held:.5f}")
 
-    time, nodes = bench.traces(inputs.folder, SAVED, "normal.txt")
-    leak = {level: settled_window(f"iin_stopped_{window_name(0, level)}", time, nodes, first) for level, first in stopped.items()}
-    for (source, level), value in measured.items():
-        measured[(source, level)] = charge.clock_related_pa(value, leak[level])
-        print(f"iin_{window_name(source, level)}_pa = {measured[(source, level)]:.5f}")
+        # NORMAL MODE
+        # Each window is followed by its own clock-stopped one at the same level and source. A new level
+        # or source starts with the clock, through 1 kOhm, and a 10 MOhm window takes over half a period
+        # later, once IN has followed.
+        clocked, stopped, level, source = {}, {}, hold.VIN_TRIM, 0
+        for index, (window_source, window_level) in enumerate(order(bool(arguments))):
+            name = window_name(window_source, window_level)
+            first = run.period
+            if index:
+                changed = run.restart_clock()
+                first = changed + 1
+                if window_level != level:
+                    schedule.add("vin", changed + 0.05, window_level)
+                    schedule.add("source", changed + 0.05, 0)
+                if window_source:
+                    schedule.add("source", changed + 0.55, 1)
+                level, source = window_level, window_source
+            _, clocked[(source, level)] = run.window(f"iin_{name}", changed, first)
+            stop = run.stop_clock()
+            _, stopped[(source, level)] = run.window(f"iin_stopped_{name}", stop, stop + STOPPED_AFTER)
+
+    measured = {}
+    for key, value in clocked.items():
+        measured[key] = charge.clock_related_pa(value, stopped[key])
+        print(f"iin_{window_name(*key)}_pa = {measured[key]:.5f}")
+    trim = measured[(0, hold.VIN_TRIM)]
+    leak = stopped[(0, hold.VIN_TRIM)]
+    for line_code, value in normal.items():
+        print(f"normal_code{line_code}_pa = {charge.clock_related_pa(value, leak):.5f}")
+    print(f"line_error_pa = {model(code) - held:.5f}")
+    print(f"hold_to_normal_pa = {trim - held:.5f}")
     print(f"iin_abs_max_pa = {abs(charge.worst(measured.values())):.5f}")
-    print(f"model_error_pa = {abs(model(code) - measured[(0, hold.VIN_TRIM)]):.5f}")
+    print(f"model_error_pa = {abs(model(code) - trim):.5f}")
 
 
 if __name__ == "__main__":

@@ -8,9 +8,11 @@ from ourazb import bench, charge, sweep
 
 VIN = 0.85
 SETTLE = 16          # bias ready, four gated periods, then the loop and CH settle; ff_hot starts slowest
-# The clock-stopped current is read three periods after the stop, from two periods that must agree within
-# 0.005 pA. Stopped periods take about 125 time points, against about 4,000 clocked.
-STOPPED = 6
+# The clock-stopped current is read at the same level and source from the first three stopped periods in
+# steady state, two periods after the stop or later. Stopped periods take about 125 time points, against
+# about 4,000 clocked.
+STOPPED = 10
+STOPPED_AFTER = 2
 
 
 def plan():
@@ -41,7 +43,8 @@ def main():
     time, nodes = bench.traces(inputs.folder, saved)
     meter = nodes["qm"]
 
-    leak = bench.settled_pa(time, meter, stopped + 3)
+    first, leak = charge.first_steady(bench.period_currents(time, meter, stopped + STOPPED_AFTER, STOPPED - STOPPED_AFTER))
+    print(f"iin_stopped_first = {stopped + STOPPED_AFTER + first}")
     current = np.array([charge.clock_related_pa(bench.current_pa(time, meter, windows[code], 1), leak)
                         for code in range(sweep.CODES)])
     steps = sweep.steps(current)

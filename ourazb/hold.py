@@ -5,8 +5,7 @@ import numpy as np
 from . import bench, charge
 
 VIN_TRIM = 0.85
-SETTLE = 10
-LINE_CODES = (0, 16, 31)
+LINE_CODES = (16, 0, 31)   # in the order they run: power-up leaves the buffer at code 16
 SHORT, LONG = 1, 2        # held periods of the two holds at each code
 COMPARATOR_STEP = 10e-6
 COMPARATOR_COARSE = 100e-6
@@ -18,16 +17,17 @@ STEP_V = 2e-3             # IN step inside a hold for the capacitance test
 CAPACITANCE_RANGE = (1e-12, 15e-12)  # CH is 2 pF; outside this INP is not what was drawn
 
 
-def add_hold_test(schedule, period, code):
-    """A short and a long hold at `code`, each followed by a resample. The code is set inside ph1, so the
-    first hold already sees it. Returns the periods (short resample, long start, long resample) and the
-    next free period."""
-    schedule.add("code", period - 0.1, code)
-    schedule.add("hold", period, 1)
-    schedule.add("hold", period + SHORT, 0)
+REQUEST = 0.05   # HOLD is asked for this far into a period, after a paused run's mark; it is retimed to mid ph2
+
+
+def add_hold_test(schedule, period):
+    """A short and a long hold from `period`, each followed by a resample. Returns the periods (short
+    resample, long start, long resample) and the next free period."""
+    schedule.add("hold", period + REQUEST, 1)
+    schedule.add("hold", period + REQUEST + SHORT, 0)
     start = period + 1 + SHORT
-    schedule.add("hold", start, 1)
-    schedule.add("hold", start + LONG, 0)
+    schedule.add("hold", start + REQUEST, 1)
+    schedule.add("hold", start + REQUEST + LONG, 0)
     return (period + SHORT, start, start + LONG), start + LONG + 1
 
 
@@ -52,13 +52,13 @@ def add_capacitance_test(schedule, period, level):
     """Two one-period holds. IN steps up by STEP_V inside the first and back inside the second, so the
     resample after the first draws C*STEP_V more than a plain one and the resample after the second as
     much less. Returns the two resample periods and the next free period."""
-    schedule.add("hold", period, 1)
-    # HOLD is retimed to mid ph2, so the hold runs from about 0.72 to 1.72 periods after it is asked for.
+    schedule.add("hold", period + REQUEST, 1)
+    # HOLD is retimed to mid ph2, so the hold runs from about 0.72 to 1.72 periods after its period starts.
     schedule.add("vin", period + 0.9, level + STEP_V)
-    schedule.add("hold", period + 1, 0)
-    schedule.add("hold", period + 2, 1)
+    schedule.add("hold", period + REQUEST + 1, 0)
+    schedule.add("hold", period + REQUEST + 2, 1)
     schedule.add("vin", period + 2.9, level)
-    schedule.add("hold", period + 3, 0)
+    schedule.add("hold", period + REQUEST + 3, 0)
     return (period + 1, period + 3), period + 4
 
 
@@ -71,17 +71,6 @@ def capacitance(time, nodes, test):
     if not low <= value <= high:
         raise charge.MeasurementError(f"INP's hold capacitance reads {value * 1e12:.3f} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
     return float(value)
-
-
-def add_line(schedule):
-    """After SETTLE periods at code 16, the capacitance test and then the hold tests at each line code.
-    Returns the tests by code, the capacitance test and the next free period."""
-    schedule.add("code", 0, 16)
-    steps, period = add_capacitance_test(schedule, SETTLE, VIN_TRIM)
-    tests = {}
-    for code in LINE_CODES:
-        tests[code], period = add_hold_test(schedule, period, code)
-    return tests, steps, period
 
 
 def line_figures(time, nodes, tests):

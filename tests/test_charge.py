@@ -56,13 +56,59 @@ def test_settling_current_is_refused(sign):
         charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD)
 
 
-def test_small_drift_just_inside_agreement():
+def decaying(current, remaining, ratio, periods=12):
+    """A meter trace whose current approaches `current`, `remaining` pA away at t = 0 and shrinking by
+    `ratio` a period."""
+    time, q = ripple_trace(current, periods=periods)
+    rate = math.log(ratio) / PERIOD
+    return time, q + remaining * 1e-12 * (np.exp(rate * time) - 1) / rate
+
+
+def test_three_percent_decay_is_refused_although_periods_agree():
+    # 0.17 pA from its end after 3 periods, so consecutive periods move by about 0.005 pA
+    time, q = decaying(0.3e-12, 0.17 / 0.97 ** 3.5, 0.97)
+    currents = charge.charge_per_period(time, q, 3 * PERIOD, PERIOD, 3) / PERIOD * 1e12
+    assert np.ptp(currents) < 0.011 and abs(np.diff(currents)).max() < 0.0055
+    assert charge.remaining_decay_pa(currents) == pytest.approx(0.16, abs=0.01)
+    with pytest.raises(charge.MeasurementError, match="remaining decay"):
+        charge.settled_pa(time, q, 3 * PERIOD, PERIOD)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fast_decay_nearly_done_is_settled(sign):
+    # halving a period, 0.004 pA left at the window: agreement and remaining decay both hold
+    time, q = decaying(0.2e-12, sign * 0.004 * 2 ** 3, 0.5)
+    excess = 0.004 * (1 + 0.5 + 0.25) / 3 * 0.5 / math.log(2)  # each period's mean of the exponential
+    assert charge.settled_pa(time, q, 3 * PERIOD, PERIOD) == pytest.approx(0.2 + sign * excess, abs=2e-5)
+
+
+def test_linear_drift_is_refused():
     time, q = ripple_trace(0.2e-12)
-    q = q + 0.004e-12 * time ** 2 / (2 * PERIOD)  # the current grows 0.004 pA a period
-    assert charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD) == pytest.approx(0.2 + 0.004 * 4, abs=1e-3)
-    q = q + 0.004e-12 * time ** 2 / (2 * PERIOD)  # 0.008 pA a period
-    with pytest.raises(charge.MeasurementError):
-        charge.settled_pa(time, q, 3 * PERIOD + 10e-6, PERIOD)
+    q = q + 0.001e-12 * time ** 2 / (2 * PERIOD)  # 0.001 pA more each period, with no end
+    with pytest.raises(charge.MeasurementError, match="remaining decay"):
+        charge.settled_pa(time, q, 3 * PERIOD, PERIOD)
+
+
+def test_remaining_decay_known_answers():
+    assert charge.remaining_decay_pa([1.0, 0.5, 0.25]) == pytest.approx(0.25)
+    assert charge.remaining_decay_pa([-1.0, -0.5, -0.25]) == pytest.approx(0.25)
+    # ringing that halves: -0.25 then +0.125 then -0.0625 ... sums to 0.0417 past the last
+    assert charge.remaining_decay_pa([0.0, 0.5, 0.25]) == pytest.approx(0.25 * 0.5 / 1.5)
+    assert charge.remaining_decay_pa([0.3, 0.3, 0.3]) == 0.0
+    assert charge.remaining_decay_pa([0.3, 0.3, 0.31]) == math.inf
+    assert charge.remaining_decay_pa([0.3, 0.31, 0.33]) == math.inf
+
+
+def test_first_steady_window_is_found_in_order():
+    # a trend that does not shrink is refused, a small alternation is not
+    currents = [1.0, 0.5, 0.25, 0.2501, 0.2502, 0.2501, 0.25]
+    assert charge.first_steady(currents) == (3, pytest.approx(0.25013, abs=1e-5))
+    with pytest.raises(charge.MeasurementError, match="not in steady state"):
+        charge.first_steady(currents[:4])
+    with pytest.raises(charge.MeasurementError, match="too few"):
+        charge.first_steady([0.1, 0.1])
+    with pytest.raises(charge.MeasurementError, match="finite"):
+        charge.steady_pa([0.1, float("nan"), 0.1])
 
 
 def test_clock_related_subtracts_stopped():
@@ -179,3 +225,39 @@ def test_switched_answer_limits():
     # a stiff source gives f*C*V exactly; 10 MOhm gives less
     assert switched_answer_pa(0.3e-3, 1e-3) == pytest.approx(4.8, rel=1e-9)
     assert 0.8 * 4.8 < switched_answer_pa(0.3e-3, 10e6) < 4.8
+
+
+# BINARY RAW FILES
+
+def raw_file(path, names, rows, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names) + 1}",
+              f"No. Points: {len(rows)}", "Variables:", "\t0\ttime\ttime"]
+    header += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names, 1)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, "<f8").tobytes())
+    return path
+
+
+def test_raw_file_is_read_in_order(tmp_path):
+    rows = [[0.0, 1.0, -1.0], [1e-6, 2.0, -2.0], [2e-6, 3.0, -4.0]]
+    time, data = charge.load_raw(raw_file(tmp_path / "a.raw", ["qm", "xdut.inp"], rows), ["qm", "xdut.inp"])
+    assert list(time) == [0.0, 1e-6, 2e-6]
+    assert list(data[:, 0]) == [1.0, 2.0, 3.0] and list(data[:, 1]) == [-1.0, -2.0, -4.0]
+
+
+def test_raw_file_with_other_vectors_fails(tmp_path):
+    rows = [[0.0, 1.0, -1.0], [1e-6, 2.0, -2.0], [2e-6, 3.0, -4.0]]
+    path = raw_file(tmp_path / "a.raw", ["qm", "xdut.inp"], rows)
+    with pytest.raises(charge.MeasurementError, match="holds"):
+        charge.load_raw(path, ["xdut.inp", "qm"])
+
+
+def test_truncated_or_missing_raw_file_fails(tmp_path):
+    rows = [[0.0, 1.0], [1e-6, 2.0], [2e-6, 3.0]]
+    path = raw_file(tmp_path / "a.raw", ["qm"], rows)
+    path.write_bytes(path.read_bytes()[:-4])
+    with pytest.raises(charge.MeasurementError, match="numbers"):
+        charge.load_raw(path, ["qm"])
+    with pytest.raises(charge.MeasurementError, match="no such"):
+        charge.load_raw(tmp_path / "absent.raw", ["qm"])
+    with pytest.raises(charge.MeasurementError, match="real"):
+        charge.load_raw(raw_file(tmp_path / "c.raw", ["qm"], rows, flags="complex"), ["qm"])

@@ -34,9 +34,9 @@ def test_capacitance_steps_lie_inside_the_holds():
     steps = sorted(schedule.vin)
     assert test == (11, 13) and after == 14
     assert steps == [(10.9, 0.85 + hold.STEP_V), (12.9, 0.85)]
-    # the retimed hold starts about 0.47 periods after it is asked for and ends as late after release
+    # the retimed hold runs from about 0.72 periods into its period to as far into the next
     for (start, level), (end, _), (step, _) in zip(holds[0::2], holds[1::2], steps):
-        assert level == 1 and start + 0.5 < step < end + 0.45
+        assert level == 1 and int(start) + 0.72 < step < int(end) + 0.72
 
 
 def test_swapped_resamples_fail():
@@ -55,7 +55,7 @@ def test_implausible_capacitance_fails(capacitance):
 def traces(current_pa, capacitance=2.5e-12, switch_charge=-40e-15, pedestal=0.3e-3):
     """Meter, INP, IN and OUT of one hold test at period 10, with the resample charges a hold makes."""
     schedule = bench.Schedule()
-    test, _ = hold.add_hold_test(schedule, 10, 16)
+    test, _ = hold.add_hold_test(schedule, 10)
     short, start, end = test
     time = np.linspace(0, (end + 2) * T, 200001)
     current = current_pa * 1e-12

@@ -1,70 +1,171 @@
+import re
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from benches import trim_search
-from ourazb import hold
+from ourazb import bench, charge, hold
+
+T = bench.PERIOD
+STEP = 0.01   # trace points a hundredth of a period apart
 
 
-@pytest.mark.parametrize("high_impedance", [False, True])
-def test_pause_falls_between_the_line_and_the_code(high_impedance):
-    schedule, tests, steps, pause, windows, stopped = trim_search.plan(high_impedance)
-    line_end = max([*(end for _, _, end in tests.values()), *steps]) + 1.25
-    code_change = max(period for period, _ in schedule.code) + 0.25
-    assert line_end < pause < code_change < min(windows.values()) + 0.25
+class FakeSession:
+    """Stands in for ngspice in pipe mode: on each `write`, a raw file of the buffer's IN current as the
+    schedule stands, with a decay of `ratio` a period after every change of code, level, source or clock."""
+
+    def __init__(self, folder, schedule, ratio=0.5, kick_pa=2.0):
+        self.path = Path(folder) / "search.sp"
+        self.schedule, self.ratio, self.kick = schedule, ratio, kick_pa
+        self.stop = None
+        self.commands = []
+
+    def state(self, period):
+        """What stands at the quarter point of a period: code, level, source, clock running."""
+        def level(changes, default):
+            before = [(time, value) for time, value in sorted(changes) if time + 0.25 <= period + 0.25]
+            return before[-1][1] if before else default
+        return (level(self.schedule.code, 16), level(self.schedule.vin, 0.85), level(self.schedule.source, 0),
+                self.schedule.running(period))
+
+    def current_pa(self, periods):
+        currents, last, since = [], None, 0
+        for period in range(periods):
+            code, level, source, running = state = self.state(period)
+            since = 0 if state != last else since + 1
+            last = state
+            steady = 0.2 * (code - 16) + 0.1 * level + 0.03 * source if running else 0.05 * level
+            currents.append(steady + (self.kick * self.ratio ** since if running else 0.01 * 0.5 ** since))
+        return np.array(currents)
+
+    def command(self, *commands):
+        self.commands += commands
+        for line in commands:
+            if found := re.match(r"stop when time > (\S+)", line):
+                self.stop = float(found[1])
+            if line.startswith("write "):
+                self.write(line.split()[1])
+        return ""
+
+    def write(self, name):
+        periods = int(self.stop / T) + 2
+        time = np.arange(0, self.stop / T + STEP / 2, STEP) * T
+        current = self.current_pa(periods)[np.minimum((time / T).astype(int), periods - 1)] * 1e-12
+        meter = np.concatenate([[0.0], np.cumsum(current[:-1] * np.diff(time))]) * 1e12
+        null = np.exp(-time / (30 * T)) * 1e-3
+        columns = [time, meter, np.full_like(time, 0.85), np.full_like(time, 0.85), np.full_like(time, 0.85 + 1e-6),
+                   0.9 + null, np.full_like(time, 0.9)]
+        header = ["Title: fake", "Flags: real", f"No. Variables: {len(columns)}", f"No. Points: {len(time)}", "Variables:",
+                  "\t0\ttime\ttime"] + [f"\t{index}\tv({node})\tvoltage" for index, node in enumerate(trim_search.SAVED, 1)]
+        body = np.column_stack(columns).astype("<f8").tobytes()
+        (self.path.parent / name).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
 
 
-@pytest.mark.parametrize("high_impedance", [False, True])
-def test_every_level_is_measured_clocked_and_stopped(high_impedance):
-    schedule, tests, steps, pause, windows, stopped = trim_search.plan(high_impedance)
-    if high_impedance:
-        expected = [(source, level) for source in (0, 1) for level in trim_search.LEVELS]
-    else:
-        expected = [(trim_search.SOURCE[level], level) for level in trim_search.LEVELS]
-    assert sorted(windows) == sorted(expected)
-    assert sorted(stopped) == sorted(trim_search.LEVELS)
-    # a window runs from a quarter period in to a quarter period into the period after its last
-    assert max(windows.values()) + trim_search.WINDOW + 1 <= schedule.stopped_from <= min(stopped.values())
-    assert max(stopped.values()) + trim_search.WINDOW + 0.25 <= schedule.periods
-    assert sorted(tests) == sorted(hold.LINE_CODES)
+@pytest.fixture
+def search(tmp_path, monkeypatch, capsys):
+    """Run trim_search's main against the fake session; returns (printed figures, session)."""
+    made = {}
+
+    class Inputs:
+        folder, vlogic, vdd = tmp_path, 1.2, 3.3
+
+        def session(self, name, title, body, seconds):
+            made["session"] = FakeSession(tmp_path, made["schedule"], **made.get("settings", {}))
+            return made["session"]
+
+    start = trim_search.start_schedule
+
+    def remembered():
+        schedule, steps, period = start()
+        made["schedule"] = schedule
+        return schedule, steps, period
+
+    monkeypatch.setattr(trim_search, "start_schedule", remembered)
+    monkeypatch.setattr(bench.Inputs, "from_environment", classmethod(lambda cls: Inputs()))
+    monkeypatch.setattr(hold, "comparator_offset", lambda inputs: 0.0)
+    monkeypatch.setattr(hold, "capacitance", lambda time, nodes, steps: 3e-12)
+    monkeypatch.setattr(hold, "line_figures", lambda time, nodes, tests: {code: (0.2 * (code - 16) + 0.1, 0.3e-3) for code in tests})
+    monkeypatch.setattr(hold, "hold_figures", lambda time, nodes, test: (0.05, 0.3e-3))
+    monkeypatch.setattr("sys.argv", ["trim_search"])
+
+    def run(**settings):
+        made["settings"] = settings
+        trim_search.main()
+        figures = {}
+        for line in capsys.readouterr().out.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return figures, made["session"]
+    return run
 
 
-@pytest.mark.parametrize("high_impedance", [False, True])
-def test_windows_wait_for_their_level_and_source(high_impedance):
-    schedule, tests, steps, pause, windows, stopped = trim_search.plan(high_impedance)
-    levels = sorted(period for period, _ in schedule.vin)
-    sources = sorted(period for period, _ in schedule.source)
-    codes = sorted(period for period, _ in schedule.code)
-    for (source, level), first in windows.items():
-        last_level = max(period for period in levels + codes if period < first + 0.25)
-        wait = trim_search.SETTLE_CODE if level == hold.VIN_TRIM else trim_search.SETTLE_STEP[level]
-        assert first - last_level >= wait - 0.1
-        last_source = max(period for period in sources if period < first + 0.25)
-        assert first - last_source >= (trim_search.SETTLE_HIGH - 0.6 if source else 0)
-        # the source in force during the window is the window's own
-        value = max((period, value) for period, value in schedule.source if period < first + 0.25)[1]
-        assert value == source
-    for first in stopped.values():
-        last_change = max(period for period in levels + sources if period < first + 0.25)
-        assert first - last_change >= trim_search.SETTLE_STOPPED - 0.1
-    # no level or source changes inside a window
-    for first in [*windows.values(), *stopped.values()]:
-        assert not [period for period in levels + sources if first + 0.25 < period + 0.25 < first + trim_search.WINDOW + 0.25]
+def test_every_clocked_window_has_its_own_stopped_window(search):
+    figures, session = search()
+    schedule = session.schedule
+    for source, level in trim_search.order():
+        name = trim_search.window_name(source, level)
+        clocked, stopped = figures[f"iin_{name}_first"], figures[f"iin_stopped_{name}_first"]
+        assert clocked + charge.WINDOW_PERIODS < stopped
+        # same level and source in both, the clock running in the one and held in the other
+        for period in range(int(clocked), int(stopped) + charge.WINDOW_PERIODS):
+            code, vin, impedance, running = session.state(period)
+            assert vin == level and impedance == source
+            assert running == (period < stopped - trim_search.STOPPED_AFTER)
+        assert figures[f"iin_{name}_pa"] == pytest.approx(0.2 * (figures["code"] - 16) + 0.1 * level + 0.03 * source - 0.05 * level, abs=0.005)
+    assert len(schedule.stops) == len(trim_search.order())
 
 
-def test_windows_run_in_time_order_and_stopped_ones_step_down():
-    schedule, tests, steps, pause, windows, stopped = trim_search.plan()
-    order = list(windows.values())
-    assert order == sorted(order)
-    assert list(windows)[0] == (0, hold.VIN_TRIM)
-    # the first stopped window sits at the last clocked level, and IN only steps down after it
-    levels = sorted(stopped, key=stopped.get)
-    assert levels[0] == list(windows)[-1][1]
-    assert levels == sorted(levels, reverse=True)
+def test_windows_wait_for_their_own_decay(search):
+    fast, _ = search(ratio=0.3)
+    slow, _ = search(ratio=0.7)
+    for name in ["normal_code0", "normal_chosen", "iin_1k_1p5v"]:
+        assert slow[f"{name}_waited"] > fast[f"{name}_waited"] >= charge.WINDOW_PERIODS
+    assert slow["iin_abs_max_pa"] == pytest.approx(fast["iin_abs_max_pa"], abs=2e-3)
 
 
-def test_the_ci_run_has_fewer_clocked_periods_than_the_record():
-    short = trim_search.plan()[0].stopped_from
-    record = trim_search.plan(True)[0].stopped_from
-    assert short + 3 * (trim_search.SETTLE_HIGH + trim_search.WINDOW) == record
+def test_a_window_that_never_settles_fails(search):
+    with pytest.raises(charge.MeasurementError, match="not in steady state"):
+        search(ratio=0.97)
+
+
+def test_line_codes_then_the_chosen_code_then_the_levels(search):
+    figures, session = search()
+    firsts = [figures[f"normal_code{code}_first"] for code in hold.LINE_CODES]
+    assert firsts == sorted(firsts)
+    assert figures["normal_chosen_first"] > firsts[-1] + 5
+    assert figures["iin_1k_0p85v_first"] > figures["normal_chosen_first"] + 5
+    levels = [figures[f"iin_{trim_search.window_name(*key)}_first"] for key in trim_search.order()]
+    assert levels == sorted(levels)
+    assert figures["hold_to_normal_pa"] == pytest.approx(figures["iin_1k_0p85v_pa"] - 0.05, abs=1e-4)
+
+
+def test_changes_reach_the_run_only_after_a_mark(search):
+    figures, session = search()
+    alters = [line for line in session.commands if line.startswith("alter @")]
+    assert any(line.startswith("alter @vclockgate") for line in alters)
+    assert any(line.startswith("alter @vtrim") for line in alters)
+    assert not any(line.startswith("alter @vclock[") for line in alters)
+
+
+def test_the_record_reads_every_level_from_both_sources():
+    assert trim_search.order() == [(0, 0.85), (1, 0.2), (0, 1.5)]
+    assert trim_search.order(True) == [(source, level) for level in (0.85, 0.2, 1.5) for source in (0, 1)]
+
+
+def test_loop_gain_from_the_null_correction():
+    null = 2.0 * 0.35 ** np.arange(8)
+    assert trim_search.loop_gain(null) == pytest.approx(0.65)
+    assert trim_search.loop_gain(-null) == pytest.approx(0.65)
+    ringing = 2.0 * (-0.2) ** np.arange(8)
+    assert trim_search.loop_gain(ringing) == pytest.approx(1.2)
+    assert trim_search.loop_gain([1.0, 1.0]) is None
 
 
 def test_an_unknown_argument_fails(monkeypatch):
