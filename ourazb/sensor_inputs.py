@@ -208,9 +208,17 @@ wrdata {name}_input.txt inoise_spectrum
 """
 
 
+def check_solver(header):
+    """KLU breaks .noise, so a header that sets it is refused."""
+    for line in Path(header).read_text().splitlines():
+        if line.strip().lower().startswith(".option") and re.search(r"(?i)\bklu\b", line):
+            raise SensorInputError(f"{header} sets KLU, which breaks .noise")
+
+
 def run_comparator(inputs, state, output, band, name):
     """One .noise run; returns the output spectrum and the gain at 1/WINDOW. Below about 0.3 Hz the hold's
     inductors lift the released gain, so the lowest frequency is not used for it."""
+    check_solver(inputs.header)
     folder = Path(inputs.folder)
     for file in (f"{name}_output.txt", f"{name}_input.txt"):
         (folder / file).unlink(missing_ok=True)

@@ -163,6 +163,13 @@ def test_comparator_noise_on_a_low_supply_fails(tmp_path):
         sensor_inputs.comparator_noise(schematic_inputs(tmp_path, ["bias_reference", "comparator"], vdd=1.2), print)
 
 
+def test_comparator_noise_with_klu_fails(tmp_path):
+    inputs = schematic_inputs(tmp_path, ["bias_reference", "comparator"])
+    inputs.header.write_text(inputs.header.read_text() + ".option klu\n")
+    with pytest.raises(SensorInputError, match="KLU"):
+        sensor_inputs.comparator_noise(inputs, print)
+
+
 CORE_CELLS = ["bias_reference", "switch_core", "offset_amplifier", "integrator"]
 
 
