@@ -13,8 +13,8 @@ SOURCE_OHMS = 1e3
 WINDOW = sensor.SEEN_PERIODS * sensor.PERIOD   # release to strobe
 
 # Noise bands. Below 1/WINDOW the value stored at the release cancels the input's noise, so the released
-# band starts two decades lower. The released preamplifier rolls off below 1 kHz and the stores in reset
-# below 100 kHz, so each band ends four decades past its roll-off.
+# band starts more than two decades lower. The released preamplifier rolls off below 1 kHz and the stores in
+# reset below 100 kHz, so each band ends at least three decades past its roll-off.
 RELEASED_BAND = (0.1, 10e6)
 RESET_BAND = (0.1, 100e6)
 POINTS_PER_DECADE = 50
