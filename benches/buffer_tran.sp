@@ -36,6 +36,9 @@ xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap deci
 .tran 0.5u {tstop} uic
 .meas tran error_v avg par('v(out)-v(in)') from={tstop-2*period} to={tstop}
 .meas tran error_mv param='abs(error_v)*1000'
+.meas tran error_early_v avg par('v(out)-v(in)') from={tstop-2*period} to={tstop-period}
+.meas tran error_late_v avg par('v(out)-v(in)') from={tstop-period} to={tstop}
+.meas tran drift_uv param='abs(error_late_v-error_early_v)*1e6'
 .meas tran error_start_v avg par('v(out)-v(in)') from={8*period} to={9*period}
 .meas tran error_start_mv param='error_start_v*1000'
 .meas tran supply_a avg i(vsupply) from={tstop-2*period} to={tstop}

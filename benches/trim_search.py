@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ourazb import bench, charge, hold, sensor
+from ourazb import bench, charge, hold, sensor, sensor_inputs
 
 LEVELS = (hold.VIN_TRIM, 0.2, 1.5)
 SAVED = ["qm", "xdut.inp", "in", "out", "xdut.nullp", "xdut.vref"]
@@ -98,17 +98,18 @@ def loop_gain(null_mv):
     return float(1 - np.mean(ratios))
 
 
-def sample_sensor(line, capacitance, offset):
-    """The sensor model with this sample's hold capacitance and comparator offset. The pedestal of HOLD's
-    edge is printed but left out: the preamplifier stores it with OUT minus IN at the release."""
+def sample_sensor(line, capacitance, offset, comparator_noise, node_f):
+    """The sensor model with this sample's hold capacitance, comparator offset and noise and node A. The
+    pedestal of HOLD's edge is printed but left out: the preamplifier stores it with OUT minus IN at the
+    release."""
     pedestal = float(np.mean([value[1] for value in line.values()]))
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    charge_noise = sensor.charge_noise_v(capacitance, kelvin)
+    charge_noise = sensor.charge_noise_v(capacitance, kelvin, node_f=node_f)
     print(f"hold_capacitance_pf = {capacitance * 1e12:.4f}")
     print(f"pedestal_mv = {pedestal * 1e3:.4f}")
     print(f"comparator_offset_mv = {offset * 1e3:.4f}")
     print(f"charge_noise_mv = {charge_noise * 1e3:.4f}")
-    return sensor.Sensor(capacitance, offset_v=offset, noise_v=float(np.hypot(hold.NOISE_V, charge_noise)))
+    return sensor.Sensor(capacitance, offset_v=offset, noise_v=float(np.hypot(comparator_noise, charge_noise)))
 
 
 def window_name(source, level):
@@ -139,6 +140,8 @@ def main():
     inputs = bench.Inputs.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     offset = hold.comparator_offset(inputs)
+    comparator_noise = sensor_inputs.comparator_noise(inputs)
+    node_f = sensor_inputs.node_capacitance(inputs)["a"]
     schedule, steps, period = start_schedule()
 
     netlist = bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)
@@ -161,7 +164,7 @@ def main():
         line = hold.line_figures(run.time, run.nodes, tests)
         for line_code, (current, _) in line.items():
             print(f"hold_code{line_code}_pa = {current:.5f}")
-        probe = sample_sensor(line, capacitance, offset)
+        probe = sample_sensor(line, capacitance, offset, comparator_noise, node_f)
         model = sensor.line_through(list(line), [value[0] for value in line.values()])
         code = sensor.search(model, probe, rng=np.random.default_rng(seed))
         print(f"code = {code}")

@@ -1,6 +1,7 @@
 """Whole-buffer transients for the command benches: signoff's inputs, stimulus schedules, decks."""
 
 import os
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -313,9 +314,13 @@ def settled_pa(time, meter_volts, first):
 
 
 def run_main(main, name):
-    """Run a command bench's main; a failed simulation or measurement exits non-zero with its reason."""
+    """Run a command bench's main; a failed simulation or measurement exits non-zero with its reason. The
+    CPU seconds of its simulations are printed either way."""
     try:
         main()
     except (BenchError, charge.MeasurementError, spice.SimulationError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")

@@ -12,7 +12,6 @@ COMPARATOR_COARSE = 100e-6
 COMPARATOR_SPAN = 1e-3    # the stored offset leaves tens of uV; a wider threshold is a fault
 STAIR_CYCLE = 400e-6      # one staircase decision
 STAIR_RESET = 100e-6      # reset before each release; the preamplifier then has 270 us, about its time constant
-NOISE_V = 0.12e-3         # comparator noise budget; ngspice's devices are silent in transient
 STEP_V = 2e-3             # IN step inside a hold for the capacitance test
 CAPACITANCE_RANGE = (1e-12, 15e-12)  # CH is 2 pF; outside this INP is not what was drawn
 

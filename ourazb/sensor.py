@@ -16,10 +16,9 @@ RELEASE_PERIODS = 8
 SEEN_PERIODS = HOLD_PERIODS - RELEASE_PERIODS
 RESET_CODE = 16
 BOLTZMANN = 1.380649e-23
-NODE_A_F = 0.25e-12   # node A in hold (offset amplifier gate, S1, S3 and dummy 1 junctions), design estimate
 
 
-def charge_noise_v(hold_f, kelvin, node_f=NODE_A_F, periods=SEEN_PERIODS):
+def charge_noise_v(hold_f, kelvin, node_f, periods=SEEN_PERIODS):
     """Random charge that S1, S3 and S2 move onto CH from release to strobe, kT*C_A each period, as a
     voltage on CH."""
     return math.sqrt(periods * BOLTZMANN * kelvin * node_f) / hold_f

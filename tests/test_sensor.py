@@ -60,10 +60,10 @@ def test_line_through_in_either_order():
 
 def test_charge_noise_known_value():
     # 495 periods of kT*0.25 pF at 300 K on 2 pF is 0.358 mV rms
-    assert sensor.charge_noise_v(2e-12, 300.0) == pytest.approx(0.3580e-3, rel=1e-3)
-    assert sensor.charge_noise_v(4e-12, 300.0) == pytest.approx(0.3580e-3 / 2, rel=1e-3)
+    assert sensor.charge_noise_v(2e-12, 300.0, 0.25e-12) == pytest.approx(0.3580e-3, rel=1e-3)
+    assert sensor.charge_noise_v(4e-12, 300.0, 0.25e-12) == pytest.approx(0.3580e-3 / 2, rel=1e-3)
     assert sensor.charge_noise_v(2e-12, 300.0, node_f=1e-12) == pytest.approx(2 * 0.3580e-3, rel=1e-3)
-    assert sensor.charge_noise_v(2e-12, 300.0, periods=503) == pytest.approx(0.3609e-3, rel=1e-3)
+    assert sensor.charge_noise_v(2e-12, 300.0, 0.25e-12, periods=503) == pytest.approx(0.3609e-3, rel=1e-3)
 
 
 def test_window_matches_the_trim_logic():
