@@ -14,7 +14,7 @@ SEEDS  ?= 8
 .PHONY: sim step trim-record test pytest sar-bench signoff venv mc crossings layout pex trim model datasheet clean
 
 sim: venv layout
-	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions)
+	signoff sim $(CONFIG) buffer_tran --corner $(corner_name) $(conditions) --out $(BUILD)/signoff/sim
 
 # The step recovery is reported and has no row, so signoff run and CI leave it out.
 step: venv layout
@@ -65,6 +65,7 @@ signoff: venv layout
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for job in $$jobs; do wait $${job%%:*} || status=1; cat $${job#*:}; done; \
+	echo "CPU SECONDS (build/signoff/ourazb)"; $(PYTHON) -m ourazb.cpu $(BUILD)/signoff/ourazb || echo "no CPU table"; \
 	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 # LAYOUT

@@ -16,8 +16,8 @@ xswn inn ph1 minus vss sg13_hv_nmos w=1u l=0.5u ; on in ph1
 
 * INTEGRATOR
 xamp vdd vss plus minus out nbias pbias integrator_amplifier
-xcint out minus cap_cmim w=46u l=46u ; Cint 3.2 pF, G 0.56 to 0.72 a period with the offset amplifier's 4 uS (az_loop)
-xcref plus vref cap_cmim w=46u l=46u ; matches Cint, the plus side integrates outp
+xcint out minus cap_cmim w=32.5u l=32.5u ; Cint 1.6 pF, G 0.89 a period at tt in the whole buffer
+xcref plus vref cap_cmim w=32.5u l=32.5u ; matches Cint, the plus side integrates outp
 
 * COMMON-MODE SENSE
 * The sense gates follow plus and minus in ph1 and sit at vref otherwise. The offset amplifier stores its
@@ -41,9 +41,9 @@ xmcontrol cmcontrol cmcontrol vss vss sg13_hv_nmos w=2u l=4u
 
 * COMMON-MODE SINKS
 * Both sinks sit beside the offset amplifier's stored sinks, 1:57 from xmcontrol, so about 8 nA each
-* and about 0.07 uS per side. Over a 31 us ph1 on 3.2 pF that removes about two thirds of a common-mode error
-* each period.
-xmsinkp inp cmcontrol vss vss sg13_hv_nmos w=0.5u l=57u ; 1:57, the current scaled with Cint
+* and about 0.07 uS per side. The loop acts only in ph1, so on 1.6 pF it removes most of a common-mode
+* error each period.
+xmsinkp inp cmcontrol vss vss sg13_hv_nmos w=0.5u l=57u ; 1:57
 xmsinkn inn cmcontrol vss vss sg13_hv_nmos w=0.5u l=57u
 
 * WIRE LOADS
