@@ -170,23 +170,17 @@ def main():
         print(f"code = {code}")
         print(f"resolution_pa = {sensor.resolution_pa(probe, seed=seed + 1):.3f}")
 
-        # CHOSEN CODE IN HOLD MODE
+        # NORMAL MODE
+        # Each window is followed by its own clock-stopped one at the same level and source. At the trim
+        # level the chosen code is held twice in between, once its window has shown it settled. A new
+        # level or source starts with the clock, through 1 kOhm, and a 10 MOhm window takes over half a
+        # period later, once IN has followed.
         changed = run.period
         schedule.add("code", run.period + 0.05, code)
-        run.window("normal_chosen", changed, run.period + 1)
-        chosen_test, period = hold.add_hold_test(schedule, run.period)
-        run.to(period)
-        held, _ = hold.hold_figures(run.time, run.nodes, chosen_test)
-        print(f"hold_chosen_pa = {held:.5f}")
-
-        # NORMAL MODE
-        # Each window is followed by its own clock-stopped one at the same level and source. A new level
-        # or source starts with the clock, through 1 kOhm, and a 10 MOhm window takes over half a period
-        # later, once IN has followed.
         clocked, stopped, level, source = {}, {}, hold.VIN_TRIM, 0
         for index, (window_source, window_level) in enumerate(order(bool(arguments))):
             name = window_name(window_source, window_level)
-            first = run.period
+            first = run.period + 1
             if index:
                 changed = run.restart_clock()
                 first = changed + 1
@@ -197,6 +191,11 @@ def main():
                     schedule.add("source", changed + 0.55, 1)
                 level, source = window_level, window_source
             _, clocked[(source, level)] = run.window(f"iin_{name}", changed, first)
+            if not index:
+                chosen_test, period = hold.add_hold_test(schedule, run.period)
+                run.to(period)
+                held, _ = hold.hold_figures(run.time, run.nodes, chosen_test)
+                print(f"hold_chosen_pa = {held:.5f}")
             stop = run.stop_clock()
             _, stopped[(source, level)] = run.window(f"iin_stopped_{name}", stop, stop + STOPPED_AFTER)
 

@@ -127,9 +127,10 @@ def test_every_clocked_window_has_its_own_stopped_window(search):
 def test_windows_wait_for_their_own_decay(search):
     fast, _ = search(ratio=0.3)
     slow, _ = search(ratio=0.7)
-    for name in ["normal_code0", "normal_chosen", "iin_1k_1p5v"]:
+    for name in ["normal_code0", "iin_1k_0p85v", "iin_1k_1p5v"]:
         assert slow[f"{name}_waited"] > fast[f"{name}_waited"] >= charge.WINDOW_PERIODS
-    assert slow["iin_abs_max_pa"] == pytest.approx(fast["iin_abs_max_pa"], abs=2e-3)
+    # both read within what the window admits of a remaining decay
+    assert slow["iin_abs_max_pa"] == pytest.approx(fast["iin_abs_max_pa"], abs=0.01)
 
 
 def test_a_window_that_never_settles_fails(search):
@@ -141,8 +142,7 @@ def test_line_codes_then_the_chosen_code_then_the_levels(search):
     figures, session = search()
     firsts = [figures[f"normal_code{code}_first"] for code in hold.LINE_CODES]
     assert firsts == sorted(firsts)
-    assert figures["normal_chosen_first"] > firsts[-1] + 5
-    assert figures["iin_1k_0p85v_first"] > figures["normal_chosen_first"] + 5
+    assert figures["iin_1k_0p85v_first"] > firsts[-1] + 5
     levels = [figures[f"iin_{trim_search.window_name(*key)}_first"] for key in trim_search.order()]
     assert levels == sorted(levels)
     assert figures["hold_to_normal_pa"] == pytest.approx(figures["iin_1k_0p85v_pa"] - 0.05, abs=1e-4)
