@@ -1,17 +1,33 @@
-switch_core input current, trim and gate drive
+switch_core input current behind the sample-and-hold, phases from the clock generator
 .include ../../cells/switch_core.spice
+.include ../../cells/bias_reference.spice
+.include ../../cells/level_shifter.spice
+.include ../../cells/clock_generator.spice
+.include ../../cells/sample_hold.spice
 
 .param code=16 vin=0.85
-.param period=62.5u start=1u
+.param period=62.5u
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* SUPPLY AND SIGNAL
-vsupply vdd 0 {vdd}
-vsrc in 0 {vin}
-rsource in inp 1k
-chold inp 0 2.3p
+* SUPPLIES AND BIAS
+* The supplies ramp from zero, so ready and the start-up count gate the phases as in the buffer.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vlogic vlogic 0 pwl(0 0 1u {vlogic})
+xbias vdd 0 nbias pbias vref ready bias_reference
+
+* INPUT
+vsrc source 0 {vin}
+rsource source in 1k
+xwire_in in 0 cparasitic c=40f
+xsample vdd 0 in inp out hold holdb ph2 ph3 sample_hold
+rhold 0 hold 1k
+rholdb vdd holdb 1k
+camplifier_inp inp 0 0.3p ; main amplifier input and wiring
+xwire_inp inp 0 cparasitic c=30f
+
+* OUTPUT
 * Stands in for the buffer output at block level only.
 vbuffer buffer 0 {vin}
 rbuffer buffer out 50
@@ -19,27 +35,17 @@ cload out 0 20p
 camplifier_a a 0 0.15p
 camplifier_b b 0 0.15p
 
-* PHASES
-* 2 ns edges, 5 ns non-overlap, ph3 nested 10 ns inside ph2.
-vph1 ph1_source 0 pulse(0 {vdd} {start+1.25n} 2.5n 2.5n {period/2-7.5n} {period})
-vph1b ph1b_source 0 pulse({vdd} 0 {start+1.25n} 2.5n 2.5n {period/2-7.5n} {period})
-vph2 ph2_source 0 pulse(0 {vdd} {start+period/2+1.25n} 2.5n 2.5n {period/2-7.5n} {period})
-vph2b ph2b_source 0 pulse({vdd} 0 {start+period/2+1.25n} 2.5n 2.5n {period/2-7.5n} {period})
-vph3 ph3_source 0 pulse(0 {vdd} {start+period/2+11.25n} 2.5n 2.5n {period/2-27.5n} {period})
-vph3b ph3b_source 0 pulse({vdd} 0 {start+period/2+11.25n} 2.5n 2.5n {period/2-27.5n} {period})
-rph1 ph1_source ph1 1k
-rph1b ph1b_source ph1b 1k
-rph2 ph2_source ph2 1k
-rph2b ph2b_source ph2b 1k
-rph3 ph3_source ph3 1k
-rph3b ph3b_source ph3b 1k
+* CLOCK
+* The control block stops the clock low after 11 periods, so the phases rest in ph2 with ph3.
+vclock clocksource 0 pulse(0 {vlogic} {period/2} 5n 5n {period/2-5n} {period})
+rclock clocksource clk 1k
+xshift_clk vdd vlogic 0 clk clock clockb level_shifter
+xclock vdd 0 clock ready ph1 ph1b ph2 ph2b ph3 ph3b clock_generator
 
 * TRIM CODE
 * Driven through the level shifters of the top cell. Their drive sets how far
 * the bit gates kick the code lines at each clock edge, and with it the DAC's
 * untrimmed charge at the top of the input range.
-.include ../../cells/level_shifter.spice
-vlogic vlogic 0 {vlogic}
 vtrim4 trim4_source 0 {vlogic*bit4}
 vtrim3 trim3_source 0 {vlogic*bit3}
 vtrim2 trim2_source 0 {vlogic*bit2}
@@ -67,10 +73,15 @@ rmeter charge 0 1e18
 .ic v(charge)=0
 
 .control
+* The phases start at the falling clock edge of period 5. Both windows begin mid ph2, three periods
+* after the phases start and three periods after the clock stops.
 let period = 62.5e-6
-let first = 1e-6 + 2.75*period
+let first = 8.25*period
 let last = first + 2*period
-let stop = last + 0.1*period
+let halt = 11*period + 1e-6
+let still_first = 14.25*period
+let still_last = still_first + 2*period
+let stop = still_last + 0.1*period
 set gate_nodes = ( xcore.gate1 xcore.gate2 xcore.gate3 xcore.gate_dummy1 xcore.gate_dummy2 )
 
 * terminal pairs of every MOS and MIM device, vss as ground
@@ -136,12 +147,22 @@ save v(code4) v(code3) v(code2) v(code1) v(code0) v(codeb4) v(codeb3) v(codeb2) 
 foreach node xcore.clock1 xcore.clock1_inverted xcore.clock2 xcore.clock2_inverted xcore.clock3 xcore.clock3_inverted xcore.gate1 xcore.gate2 xcore.gate3 xcore.gate_dummy1 xcore.gate_dummy2 xcore.load0 xcore.load1 xcore.load2 xcore.load3 xcore.load4 xcore.load_idle0 xcore.load_idle1 xcore.load_idle2 xcore.load_idle3 xcore.load_idle4 xcore.ph1_inverted xcore.ph1_local xcore.ph2_inverted xcore.ph2_local xcore.ph3_inverted xcore.ph3_local xcore.plate1_0 xcore.plate1_1 xcore.plate1_2 xcore.plate1_3 xcore.plate1_4 xcore.plate2_0 xcore.plate2_1 xcore.plate2_2 xcore.plate2_3 xcore.plate2_4 xcore.xbit1_gate0.middle xcore.xbit1_gate1.middle xcore.xbit1_gate2.middle xcore.xbit1_gate3.middle xcore.xbit1_gate4.middle xcore.xbit2_gate0.middle xcore.xbit2_gate1.middle xcore.xbit2_gate2.middle xcore.xbit2_gate3.middle xcore.xbit2_gate4.middle xcore.xdriver1.reset xcore.xdriver1.xreset_gate.middle xcore.xdriver2.reset xcore.xdriver2.xreset_gate.middle xcore.xdriver3.reset xcore.xdriver3.xreset_gate.middle xcore.xdriver_dummy1.reset xcore.xdriver_dummy1.xreset_gate.middle xcore.xdriver_dummy2.reset xcore.xdriver_dummy2.xreset_gate.middle xcore.xload_gate0.middle xcore.xload_gate1.middle xcore.xload_gate2.middle xcore.xload_gate3.middle xcore.xload_gate4.middle xcore.xload_idle0.middle xcore.xload_idle1.middle xcore.xload_idle2.middle xcore.xload_idle3.middle xcore.xload_idle4.middle
   save v($node)
 end
-tran 50n $&stop
+stop when time > $&halt
+tran 50n $&stop uic
+delete all
+alter @vclock[pulse] = [ 0 0 0 5n 5n 1u 62.5u ]
+resume
 rusage trantime
+* A measure keeps seven digits, and the meter holds about 2 pC from charging CH at power-up, so each
+* step is measured from the meter less its reading at the window's start.
 meas tran charge_meter_on find v(charge) at=$&first
-meas tran charge_meter_off find v(charge) at=$&last
-let charge_step = charge_meter_off - charge_meter_on
+let charge_clocked = v(charge) - charge_meter_on
+meas tran charge_step find charge_clocked at=$&last
+meas tran still_meter_on find v(charge) at=$&still_first
+let charge_stopped = v(charge) - still_meter_on
+meas tran still_step find charge_stopped at=$&still_last
 let window = last - first
+let still_window = still_last - still_first
 set charge_step = "$&charge_step"
 set window = "$&window"
 
@@ -199,37 +220,25 @@ echo "* largest terminal pair: $terminal_pair"
 print gate_peak_v max_boosted_v max_terminal_v
 
 * s1 gate edge
-* A short fast-clocked run with 20 ps steps resolves the edge; the gate
-* waveform depends on the drivers only, not on the clock rate.
-alterparam period=300n
-alterparam start=20n
-reset
-tran 20p 330n 0 20p
-meas tran gate_base find v(xcore.gate1) at=20n
-meas tran gate_top find v(xcore.gate1) at=120n
+* Read at the ph1 edges inside the clocked window, where the time step is a few ps.
+let ph1_rise = first + 0.25*period
+let before_rise = ph1_rise - 1e-6
+let after_rise = ph1_rise + 5e-6
+meas tran gate_base find v(xcore.gate1) at=$&before_rise
+meas tran gate_top find v(xcore.gate1) at=$&after_rise
 let level10 = gate_base + 0.1*(gate_top - gate_base)
 let level90 = gate_base + 0.9*(gate_top - gate_base)
-meas tran rise10 when v(xcore.gate1)=$&level10 rise=1 td=20n
-meas tran rise90 when v(xcore.gate1)=$&level90 rise=1 td=20n
-meas tran fall90 when v(xcore.gate1)=$&level90 fall=1 td=150n
-meas tran fall10 when v(xcore.gate1)=$&level10 fall=1 td=150n
-let gate_rise_ns = (rise90 - rise10)*1e9
-let gate_fall_ns = (fall10 - fall90)*1e9
+meas tran gate_rise trig v(xcore.gate1) val=$&level10 rise=1 td=$&before_rise targ v(xcore.gate1) val=$&level90 rise=1 td=$&before_rise
+meas tran gate_fall trig v(xcore.gate1) val=$&level90 fall=1 td=$&after_rise targ v(xcore.gate1) val=$&level10 fall=1 td=$&after_rise
+let gate_rise_ns = gate_rise*1e9
+let gate_fall_ns = gate_fall*1e9
 let gate_lift_ratio = (gate_top - gate_base)/vecmax(v(vdd))
 print gate_rise_ns gate_fall_ns gate_lift_ratio
 
-* leakage with the clock stopped
-* The stopped state is the operating point with every phase low. Its
-* floating a-b island makes Newton miss abstol 1e-16, so this one solve
-* runs at 1e-12.
-alterparam period=62.5u
-alterparam start=1
-reset
-option abstol=1e-12
-op
-let still_pa = -i(vsrc)*1e12
-let iin_pa = -$charge_step/$window - still_pa
-let charge_fc = -$charge_step/2*1e3
+* current with the clock stopped
+let still_pa = -still_step/still_window
+let iin_pa = -charge_step/window - still_pa
+let charge_fc = -charge_step/2*1e3
 let clocked_charge_ac = iin_pa*62.5e-6*1e6
 print still_pa iin_pa charge_fc clocked_charge_ac
 .endc
