@@ -3,7 +3,7 @@ integrator common-mode loop, settling from power-up and after a common-mode kick
 .param period=62.5u periods=48
 .param tstop={periods*period}
 .param kickdown=26 kickup=37
-.param vkick=0.1 tkick=1u ikick={3.2p*vkick/tkick}
+.param vkick=0.1 tkick=1u ikick={1.6p*vkick/tkick}
 .include ../cells/bias_reference.spice
 .include ../cells/level_shifter.spice
 .include ../cells/clock_generator.spice
