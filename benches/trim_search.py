@@ -86,11 +86,12 @@ class Search:
 
 def loop_gain(null_mv):
     """1 minus the mean ratio of consecutive steps of the null correction, over the steps after a change
-    that stand clear of the settled wobble (a tenth of the first step). None when there are fewer than two."""
+    that stand clear of the settled wobble (a fiftieth of the first step). None when there are fewer than
+    two."""
     steps = np.diff(null_mv)
     if len(steps) < 2 or steps[0] == 0:
         return None
-    clear = np.abs(steps) > 0.1 * abs(steps[0])
+    clear = np.abs(steps) > 0.02 * abs(steps[0])
     last = np.argmin(clear) if not clear.all() else len(steps)
     if last < 2:
         return None

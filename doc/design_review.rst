@@ -399,3 +399,84 @@ Found while closing the corners, each from a run named in the row.
      - startup and buffer_tran at every corner (CI)
      - yes
 
+
+Trimmed-current figures and CI room
+-----------------------------------
+
+Found by a review of the landed sign-off run and of the plan's revision after the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 4 28 20 10
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run
+     - Exists
+   * - SR1
+     - The clock-stopped reference of each level was read after all clocked windows, stepping IN down
+       with the clock stopped and always through 1 kOhm, so at ff_hot the 0.2 V reference read -0.56 pA
+       against +0.12 pA clocked (L6). Two agreeing periods also passed a decay of 3 % a period that was
+       still 0.17 pA from its end.
+     - S
+     - Every clocked window is followed by its own clock-stopped window at the same level and through
+       the same source; the next level starts with the clock. A window is three periods, refused unless
+       they agree within 0.005 pA and the remaining decay estimated from their two differences is below
+       0.01 pA. trim_sweep and untrimmed read their stopped current the same way.
+     - tests/test_charge.py (the 3 % decay is refused), tests/test_trim_search.py (order, level and
+       source of each pair of windows); trim_search at every corner (CI)
+     - yes
+   * - SR6
+     - The sensor model took the comparator's noise from the 0.12 mV budget and node A from a 0.25 pF
+       estimate, while the specification takes them from transistor benches.
+     - S
+     - trim_search runs the comparator's .noise at its strobe bias (an estimate, 25.5 to 31.7 uV) and a
+       .ac admittance of node A on the extracted core (91 fF) at its own corner.
+     - tests/test_sensor_inputs.py (known answers, dead circuits); trim_search (CI)
+     - yes
+   * - SR9
+     - The nesting fault ran only with --release, so CI ran no circuit fault.
+     - M
+     - clock_phases is a sign-off bench on the whole buffer with the project row clock_gaps (5 ns at every
+       corner); the fault is aimed at it and reads -13.03 ns at tt. The trim_step_min catch stays as a
+       release record.
+     - clock_phases and the fault nesting_removed_gaps (CI)
+     - yes
+   * - SR10
+     - buffer_tran averaged its last two periods without checking that they agree; the integrator's
+       common-mode loop had no bench in CI; switch_core_tran drove ideal phases and an ideal INP.
+     - M
+     - The project row buffer_settled holds the change from the next-to-last period to the last to
+       10 uV. integrator_cm shows the common-mode loop settling after kicks either way (row
+       integrator_common_mode). switch_core_tran takes its phases from the clock generator and IN
+       through the sample-and-hold; OUT is still held at IN through 50 Ohm, and the row's text says so.
+     - buffer_tran, integrator_cm (CI); switch_core_tran (CI, switch_core configuration)
+     - yes
+   * - SR11
+     - Each line point was held within one period of its code change while the loop was still
+       re-nulling, and model_error_pa reached 0.43 and 0.27 pA at ss_cold.
+     - S
+     - Each line code and the chosen code are read in normal mode until three periods are in steady
+       state before they are held. The chosen code is held as well, so the bench prints the line's
+       error at the chosen code (line_error_pa) apart from the hold-to-normal difference
+       (hold_to_normal_pa), and the normal-mode current at codes 0, 16 and 31.
+     - trim_search at every corner (CI)
+     - yes
+   * - SR12
+     - Two samples gave no figure: a window that had not settled after a fixed wait ended the run, and
+       the loop's G in the whole buffer was not known.
+     - S
+     - Windows slide until they are in steady state. trim_search saves the null correction and prints
+       the loop gain that it shows after each change. Cint 1.6 pF gives G 0.89 at tt and 0.93 at ff_hot
+       in the whole buffer (was 0.67 and 0.74 with 3.2 pF).
+     - trim_search at every corner (CI); a scratch whole-buffer run at tt and ff_hot
+     - yes
+   * - RV7
+     - Twelve trim searches of about 52 minutes in two waves did not fit a 60-minute CI.
+     - S
+     - Waits that end when each window has settled, a faster loop, and the CPU seconds of every bench
+       printed after the sign-off (ourazb/cpu.py) and recorded in the README.
+     - The CI run named in the README
+     - yes

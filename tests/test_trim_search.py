@@ -168,6 +168,9 @@ def test_loop_gain_from_the_null_correction():
     ringing = 2.0 * (-0.2) ** np.arange(8)
     assert trim_search.loop_gain(ringing) == pytest.approx(1.2)
     assert trim_search.loop_gain([1.0, 1.0]) is None
+    # a fast loop: 40.5, 2.83 and 0.2 uV steps, then wobble
+    fast = np.cumsum([0.0, 40.5e-3, 2.83e-3, 0.2e-3, 1e-6, -1e-6])
+    assert trim_search.loop_gain(fast) == pytest.approx(1 - 2.83 / 40.5, abs=1e-3)
 
 
 def test_an_unknown_argument_fails(monkeypatch):

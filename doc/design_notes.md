@@ -91,6 +91,25 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - ac_integrator read -258 deg at tt after that change: `cph` unwraps the phase from the lowest
   frequency, where it sits near +-180 deg, and started a turn off. The margin is now taken into
   (-180, 180].
+- A whole-buffer run saving the null correction (nullp minus vref, read in ph2 of each period) showed
+  the loop settling geometrically after a code change, with no overshoot: the steps shrank by 0.33 a
+  period at tt and 0.26 at ff_hot with Cint 3.2 pF (G 0.67 and 0.74, against 0.64 and 0.72 in the
+  az_loop block bench). G behaves as 1 - exp(-x) with x inversely proportional to Cint,
+  because the correction acts on OUT while the integrator still integrates in ph1. Cint and Cref are
+  now 1.6 pF: the steps shrink by 0.11 at tt and 0.07 at ff_hot (G 0.89 and 0.93, the same scratch
+  run, nominal samples, code 16 to 0 to 31 at 0.85 V). From power-up the null correction undershoots
+  once by about 0.15 mV at tt. ac_integrator gives 102.3, 103.2 and 103.3 deg, buffer_tran at 1.5 V
+  reads 0.30 uV at ss_cold and 0.34 uV at ff_hot (`signoff sim`, schematic with the extracted core).
+- The common-mode loop now has a block bench of its own (integrator_cm, with the offset amplifier,
+  the clock generator and bias_reference). With 1.6 pF it settles within 1 mV in 3 to 5 periods after
+  a 0.1 V kick either way at every corner, every ratio between periods is between 0.17 and 0.90, and
+  the settled error is 0.45, 4.0 and -4.5 mV at tt, ss_cold and ff_hot (`signoff sim`).
+- Power-up lifts the common mode by 0.58 V at tt and 1.11 V at ss_cold, and the loop then needs 7 and
+  14 periods. The offset amplifier's stored-sink gates start the first ph3 at 0 V, and the 0.2 uA
+  restore current charges their 5 pF only to about 1.0 V (tt) and 0.90 V (ss_cold) by its end, against
+  1.05 V later, so in the first ph1 the restore current flows into plus and minus (a scratch run at tt
+  and ss_cold with Cint 3.2 pF). Not mended yet: a precharge of the sink gates, or a first ph3 long
+  enough to store them, would take this out of every power-up.
 
 ## Switch core
 
@@ -137,7 +156,15 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   and B, and the trim does nothing: trim_sweep at tt on the schematic gave a span of 0.02 pA from code 0
   to code 31 and step_min_pa -0.0067 pA against 0.193 pA without the fault. Taking ph3 from late1
   (ending with ph2) barely moved the span (-3.10 to +3.01 pA in a scratch block run), so the fault is
-  the later tap. It reruns trim_sweep at every corner and runs with `signoff run --release` only.
+  the later tap. Aimed at trim_step_min it reruns trim_sweep at every corner, so that catch runs with
+  `signoff run --release` only.
+- clock_phases is now a sign-off bench on the whole buffer, so the phases carry their real loads (the
+  extracted switch core, the sample-and-hold, the retime cell, the offset amplifier and the
+  integrator). It reads the four gaps at half supply over three clocked periods: the smallest is 11.84,
+  13.78 and 11.45 ns at tt, ss_cold and ff_hot (`signoff sim`, about 140 CPU s a corner), held to the
+  plan's 5 ns by the project row clock_gaps. The nesting fault is aimed at that row as well and reads
+  -13.03 ns at tt, so CI runs a circuit fault without --release. With the clock held low the deck
+  prints no gap and the run is void.
 
 ## Sample-and-hold
 
@@ -210,6 +237,18 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   (tt samples 1 to 3, ss_cold sample 3), where the line crosses zero between two codes (a scratch
   script; the old model reproduced every printed code and resolution). The comparator noise is still the
   0.12 mV budget and node A the 0.25 pF estimate (sensor_budget).
+- The sensor model now takes the comparator's noise from its .noise at the strobe bias and node A from
+  the extracted core, both run by trim_search at its corner (ourazb/sensor_inputs.py). The noise is an
+  estimate, because ngspice's devices are silent in transient: the released preamplifier's output
+  density over its gain, weighted by the window's 4 sin^2(pi f T) from 0.1 Hz to 10 MHz, the stores'
+  noise in reset over the reset gain, and a kT/C bound for the latch. It reads 27.6, 25.5 and
+  31.7 uV rms at tt, ss_cold and ff_hot, about a quarter of the 0.12 mV budget. Node A reads 91 fF at
+  every corner from a .ac admittance of the extracted core with the offset amplifier's gate (76 fF of
+  it) and the top cell's wire load, a third of the 0.25 pF estimate (`signoff sim` of a scratch bench,
+  nominal samples).
+- The latch's noise cannot come from .noise, because with the strobe asserted the operating point is
+  latched; the bound stays under 2 uV. With every phase low the switch core's operating point failed,
+  and 1 TOhm from every node to ground mends it in that deck.
 
 ## Whole buffer
 
@@ -406,3 +445,19 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   run took 5,067 s (the ourazb configuration 5,034 s) and ended SIGNOFF OPEN. Five periods after the code
   change were still not enough for ff_hot sample 1, whose first window read 0.2433 and 0.2342 pA, falling
   faster than noise but slower than the loop's G of 0.72 a period would give; the cause is not found.
+- The trim search waited a fixed number of periods after each change, sized for the slowest corner,
+  and stopped at the first window that had not settled. It now runs as a paused transient that
+  stops a quarter period into every period it needs: each window of three periods slides a period at
+  a time until it is in steady state (at most 18 times), and the next change is planned from there.
+  ngspice takes a paused PWL source's next breakpoint from the points it had when it paused, so every
+  source of a paused run carries a point at 0.28 of each period, and a change is only placed after
+  the next such point. `alter` refused a PWL vector of 495 points ("too many args"), so the clock of a
+  paused run is a pulse train behind a gate that `alter` switches, and a run is at most 420 periods.
+  Reading the traces after each pause with wrdata would have written the whole run as text each time;
+  the run writes a binary raw file instead. Sliced vectors (`time[a,b]`) wrote uninitialised values
+  in ngspice-45, and a `meas` result keeps seven digits, too few for a meter that holds about 2 pC
+  from power-up.
+- In the whole-buffer run of the integrator's change (tt, nominal) the current after a code change from
+  16 to 0 kept moving by up to 0.002 pA a period after the null correction had settled (-3.066 to
+  -3.061 pA over seven periods), with either Cint, while at ff_hot it stayed within 0.003 pA of noise.
+  Consecutive periods differ by 0.001 to 0.005 pA of numerical noise at 0.85 V through 1 kOhm.
