@@ -19,9 +19,9 @@ SAVED = ["qm", "xdut.inp", "in", "out", "xdut.nullp", "xdut.vref"]
 # through 10 MOhm, which smooths the source current. The record reads every level from both.
 SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
 
-# The run powers up at code 16 and 0.85 V and starts the capacitance test after POWER_UP periods. Every
-# window then slides one period at a time from its first possible period until three periods are in steady
-# state, at most SLIDE times, so each sample waits as long as its own loop needs.
+# The run powers up at code 16 and 0.85 V, and the phases start about seven periods in. Every window
+# slides one period at a time from its first possible period until three periods are in steady state, at
+# most SLIDE times, so each sample waits as long as its own loop needs.
 POWER_UP = 10
 SLIDE = 18
 STOPPED_AFTER = 2      # the first clock-stopped window starts this many periods after the clock stops
@@ -123,15 +123,13 @@ def order(high_impedance=False):
 
 
 def start_schedule():
-    """Power-up at code 16 and the trim level, then the capacitance test. Returns the schedule, the test
-    and the next free period."""
+    """Power-up at code 16 and the trim level."""
     schedule = bench.Schedule(periods=PERIODS, marks=True)
     schedule.add("vin", 0, hold.VIN_TRIM)
     schedule.add("source", 0, 0)
     schedule.add("hold", 0, 0)
     schedule.add("code", 0, sensor.RESET_CODE)
-    steps, period = hold.add_capacitance_test(schedule, POWER_UP, hold.VIN_TRIM)
-    return schedule, steps, period
+    return schedule
 
 
 def main():
@@ -143,7 +141,7 @@ def main():
     offset = hold.comparator_offset(inputs)
     comparator_noise = sensor_inputs.comparator_noise(inputs)
     node_f = sensor_inputs.node_capacitance(inputs)["a"]
-    schedule, steps, period = start_schedule()
+    schedule = start_schedule()
 
     netlist = bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)
     with inputs.session("search", "ourazb trim search", netlist, seconds=9000 if arguments else 6000) as session:
@@ -152,8 +150,8 @@ def main():
         # HOLD-MODE LINE
         # Each code is read in normal mode until three periods are in steady state, then held twice.
         tests, normal = {}, {}
-        code, changed = sensor.RESET_CODE, period - 1
-        run.to(period - 1)
+        code, changed = sensor.RESET_CODE, POWER_UP - 1
+        run.to(POWER_UP - 1)
         for line_code in hold.LINE_CODES:
             if line_code != code:
                 code, changed = line_code, run.period
@@ -161,7 +159,7 @@ def main():
             _, normal[code] = run.window(f"normal_code{code}", changed, run.period + 1)
             tests[code], period = hold.add_hold_test(schedule, run.period)
             run.to(period)
-        capacitance = hold.capacitance(run.time, run.nodes, steps)
+        capacitance = hold.line_capacitance(run.time, run.nodes, tests)
         line = hold.line_figures(run.time, run.nodes, tests)
         for line_code, (current, _) in line.items():
             print(f"hold_code{line_code}_pa = {current:.5f}")

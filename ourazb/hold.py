@@ -12,7 +12,6 @@ COMPARATOR_COARSE = 100e-6
 COMPARATOR_SPAN = 1e-3    # the stored offset leaves tens of uV; a wider threshold is a fault
 STAIR_CYCLE = 400e-6      # one staircase decision
 STAIR_RESET = 100e-6      # reset before each release; the preamplifier then has 270 us, about its time constant
-STEP_V = 2e-3             # IN step inside a hold for the capacitance test
 CAPACITANCE_RANGE = (1e-12, 15e-12)  # CH is 2 pF; outside this INP is not what was drawn
 
 
@@ -30,6 +29,17 @@ def add_hold_test(schedule, period):
     return (period + SHORT, start, start + LONG), start + LONG + 1
 
 
+def _drift(time, nodes, test):
+    """INP's slope in the long hold, from two points a period apart at the same phase of the clock."""
+    _, start, end = test
+    edges = (np.array([start + 1, end]) + 0.25) * bench.PERIOD
+    inp = np.interp(edges, time, nodes["xdut.inp"])
+    drift = (inp[1] - inp[0]) / (edges[1] - edges[0])
+    if drift == 0:
+        raise charge.MeasurementError("INP did not move in hold")
+    return drift
+
+
 def hold_figures(time, nodes, test):
     """Hold-mode current in pA and OUT minus IN at the start of the hold (the pedestal), from the traces qm,
     xdut.inp, in and out. The current is the extra charge that the resample after the long hold draws over
@@ -37,39 +47,28 @@ def hold_figures(time, nodes, test):
     short, start, end = test
     recharge = [bench.window_charges(time, nodes["qm"], resample, 1)[0] for resample in (short, end)]
     current = (recharge[1] - recharge[0]) / ((LONG - SHORT) * bench.PERIOD)
-    edges = (np.array([start + 1, end]) + 0.25) * bench.PERIOD
-    inp = np.interp(edges, time, nodes["xdut.inp"])
-    drift = (inp[1] - inp[0]) / (edges[1] - edges[0])
-    if drift == 0:
-        raise charge.MeasurementError("INP did not move in hold")
+    drift = _drift(time, nodes, test)
     first = (start + 1.25) * bench.PERIOD
     pedestal = np.interp(first, time, nodes["out"] - nodes["in"]) - drift * (first - (start + 0.72) * bench.PERIOD)
     return current * 1e12, pedestal
 
 
-def add_capacitance_test(schedule, period, level):
-    """Two one-period holds. IN steps up by STEP_V inside the first and back inside the second, so the
-    resample after the first draws C*STEP_V more than a plain one and the resample after the second as
-    much less. Returns the two resample periods and the next free period."""
-    schedule.add("hold", period + REQUEST, 1)
-    # HOLD is retimed to mid ph2, so the hold runs from about 0.72 to 1.72 periods after its period starts.
-    schedule.add("vin", period + 0.9, level + STEP_V)
-    schedule.add("hold", period + REQUEST + 1, 0)
-    schedule.add("hold", period + REQUEST + 2, 1)
-    schedule.add("vin", period + 2.9, level)
-    schedule.add("hold", period + REQUEST + 3, 0)
-    return (period + 1, period + 3), period + 4
-
-
-def capacitance(time, nodes, test):
-    """INP's capacitance in hold from the two resample charges of the capacitance test. Leakage, switch
-    charge and pedestal are the same in both resamples and cancel."""
-    up, down = (bench.window_charges(time, nodes["qm"], resample, 1)[0] for resample in test)
-    value = (up - down) / (2 * STEP_V)
+def line_capacitance(time, nodes, tests, codes=(0, 31), agree=0.05):
+    """INP's capacitance in hold: the charge that the long hold's resample puts back for one held period
+    over INP's slope in that hold, at the two ends of the line, where the current is a few pA. The two
+    must agree within `agree` of their mean."""
+    values = []
+    for code in codes:
+        current, _ = hold_figures(time, nodes, tests[code])
+        values.append(-current * 1e-12 / _drift(time, nodes, tests[code]))
     low, high = CAPACITANCE_RANGE
-    if not low <= value <= high:
-        raise charge.MeasurementError(f"INP's hold capacitance reads {value * 1e12:.3f} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
-    return float(value)
+    mean = float(np.mean(values))
+    shown = " and ".join(f"{value * 1e12:.3f}" for value in values)
+    if not all(low <= value <= high for value in values):
+        raise charge.MeasurementError(f"INP's hold capacitance reads {shown} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
+    if abs(values[0] - values[1]) > agree * mean:
+        raise charge.MeasurementError(f"INP's hold capacitance reads {shown} pF at codes {codes[0]} and {codes[1]}")
+    return mean
 
 
 def line_figures(time, nodes, tests):

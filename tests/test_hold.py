@@ -7,51 +7,6 @@ from ourazb.charge import MeasurementError
 T = bench.PERIOD
 
 
-def capacitance_traces(capacitance, current_pa=0.3, switch_charge=-40e-15):
-    """Meter of a capacitance test at period 10: each resample draws the switch charge and the hold's
-    leakage, plus C*STEP_V after the step up and minus it after the step back."""
-    schedule = bench.Schedule()
-    test, _ = hold.add_capacitance_test(schedule, 10, 0.85)
-    time = np.linspace(0, (test[1] + 2) * T, 100001)
-    meter = np.zeros_like(time)
-    for resample, sign in zip(test, (1, -1)):
-        step = switch_charge + current_pa * 1e-12 * T + sign * capacitance * hold.STEP_V
-        meter += (time > (resample + 0.72) * T) * step
-    return time, {"qm": meter * 1e12}, test
-
-
-@pytest.mark.parametrize("current_pa", [0.4, -1.3])
-@pytest.mark.parametrize("capacitance", [2.5e-12, 5.0e-12])
-def test_capacitance_of_a_known_hold(capacitance, current_pa):
-    time, nodes, test = capacitance_traces(capacitance, current_pa)
-    assert hold.capacitance(time, nodes, test) == pytest.approx(capacitance, rel=1e-3)
-
-
-def test_capacitance_steps_lie_inside_the_holds():
-    schedule = bench.Schedule()
-    test, after = hold.add_capacitance_test(schedule, 10, 0.85)
-    holds = sorted(schedule.hold)
-    steps = sorted(schedule.vin)
-    assert test == (11, 13) and after == 14
-    assert steps == [(10.9, 0.85 + hold.STEP_V), (12.9, 0.85)]
-    # the retimed hold runs from about 0.72 periods into its period to as far into the next
-    for (start, level), (end, _), (step, _) in zip(holds[0::2], holds[1::2], steps):
-        assert level == 1 and int(start) + 0.72 < step < int(end) + 0.72
-
-
-def test_swapped_resamples_fail():
-    time, nodes, test = capacitance_traces(2.5e-12)
-    with pytest.raises(MeasurementError):
-        hold.capacitance(time, nodes, test[::-1])
-
-
-@pytest.mark.parametrize("capacitance", [0.2e-12, 40e-12])
-def test_implausible_capacitance_fails(capacitance):
-    time, nodes, test = capacitance_traces(capacitance)
-    with pytest.raises(MeasurementError):
-        hold.capacitance(time, nodes, test)
-
-
 def traces(current_pa, capacitance=2.5e-12, switch_charge=-40e-15, pedestal=0.3e-3):
     """Meter, INP, IN and OUT of one hold test at period 10, with the resample charges a hold makes."""
     schedule = bench.Schedule()
@@ -81,6 +36,41 @@ def test_switch_charge_cancels():
     small = hold.hold_figures(*traces(0.2, switch_charge=-10e-15)[:2], traces(0.2)[2])[0]
     large = hold.hold_figures(*traces(0.2, switch_charge=-90e-15)[:2], traces(0.2)[2])[0]
     assert small == pytest.approx(0.2, rel=1e-3) and large == pytest.approx(0.2, rel=1e-3)
+
+
+def line(capacitances, currents=(-3.0, 2.5)):
+    """Traces of hold tests at codes 0 and 31, at periods 10 and 20, each with its own capacitance and
+    current, and the tests by code."""
+    tests, parts = {}, []
+    for (code, period), capacitance, current in zip(((0, 10), (31, 20)), capacitances, currents):
+        schedule = bench.Schedule()
+        tests[code], _ = hold.add_hold_test(schedule, period)
+        parts.append((tests[code], capacitance, current * 1e-12))
+    time = np.linspace(0, 27 * T, 400001)
+    meter, inp = np.zeros_like(time), np.full_like(time, 0.85)
+    for (short, start, end), capacitance, current in parts:
+        for resample, held in ((short, hold.SHORT), (end, hold.LONG)):
+            meter += (time > (resample + 0.72) * T) * (-40e-15 + current * held * T)
+        inside = (time > (start + 0.72) * T) & (time < (end + 0.72) * T)
+        inp = np.where(inside, 0.85 - current / capacitance * (time - (start + 0.72) * T), inp)
+    return time, {"qm": meter * 1e12, "xdut.inp": inp, "in": np.full_like(time, 0.85), "out": inp}, tests
+
+
+@pytest.mark.parametrize("capacitance", [2.5e-12, 5.0e-12])
+def test_capacitance_from_the_ends_of_the_line(capacitance):
+    assert hold.line_capacitance(*line((capacitance, capacitance))) == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_ends_that_disagree_fail_in_both_orders():
+    for pair in ((3e-12, 4e-12), (4e-12, 3e-12)):
+        with pytest.raises(MeasurementError, match="codes 0 and 31"):
+            hold.line_capacitance(*line(pair))
+
+
+@pytest.mark.parametrize("capacitance", [0.2e-12, 40e-12])
+def test_implausible_capacitance_fails(capacitance):
+    with pytest.raises(MeasurementError, match="outside"):
+        hold.line_capacitance(*line((capacitance, capacitance)))
 
 
 def test_still_inp_fails():

@@ -83,16 +83,15 @@ def search(tmp_path, monkeypatch, capsys):
     start = trim_search.start_schedule
 
     def remembered():
-        schedule, steps, period = start()
-        made["schedule"] = schedule
-        return schedule, steps, period
+        made["schedule"] = start()
+        return made["schedule"]
 
     monkeypatch.setattr(trim_search, "start_schedule", remembered)
     monkeypatch.setattr(bench.Inputs, "from_environment", classmethod(lambda cls: Inputs()))
     monkeypatch.setattr(hold, "comparator_offset", lambda inputs: 0.0)
     monkeypatch.setattr(sensor_inputs, "comparator_noise", lambda inputs: 30e-6)
     monkeypatch.setattr(sensor_inputs, "node_capacitance", lambda inputs: {"a": 0.09e-12, "b": 0.09e-12})
-    monkeypatch.setattr(hold, "capacitance", lambda time, nodes, steps: 3e-12)
+    monkeypatch.setattr(hold, "line_capacitance", lambda time, nodes, tests: 3e-12)
     monkeypatch.setattr(hold, "line_figures", lambda time, nodes, tests: {code: (0.2 * (code - 16) + 0.1, 0.3e-3) for code in tests})
     monkeypatch.setattr(hold, "hold_figures", lambda time, nodes, test: (0.05, 0.3e-3))
     monkeypatch.setattr("sys.argv", ["trim_search"])
