@@ -406,3 +406,27 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   run took 5,067 s (the ourazb configuration 5,034 s) and ended SIGNOFF OPEN. Five periods after the code
   change were still not enough for ff_hot sample 1, whose first window read 0.2433 and 0.2342 pA, falling
   faster than noise but slower than the loop's G of 0.72 a period would give; the cause is not found.
+- We traced which nodes set the time step in a clocked period with a 14-period whole-buffer run at tt
+  (code 16, IN 0.85 V from 1 kOhm, hold low, extracted core, the input-current tolerances with KLU, two or
+  three runs at once). A clocked period took 3,812 to 3,861 time points, and 3,280 of them fall in the
+  40 ns after the two clock edges. They form seven windows of 2 to 3 ns with a median step of 4 to 6 ps:
+  the end and the start of each phase, where the switch core's four-stage clock lines, its reset NORs and
+  trim DAC gates, the sample-and-hold's plate drivers and reset lines and the integrator's own ph1b switch
+  one after another, and the retime tick's fall just after ph2 ends. The tick's rise in mid ph2 takes
+  about 220 points more.
+- Holding one block's phase inputs still (runs of 10 periods, counted only, since the buffer then does
+  not work) removed 1,150 points a period for the switch core, 540 for the retime ramp and 195 for the
+  sample-and-hold. The clock level shifter without its presets took the same count.
+- An edge that overlaps others costs almost nothing, because the step follows whichever node switching
+  at that moment is fastest. 30 fF or 60 fF on each of the six phase tracks between the clock generator
+  and the core changed the count by under 1 %. So did removing the ph2b and ph3b inverters, whose only
+  loads are unused pins of the core, and feeding the sample-and-hold from the clock generator's ph2b in
+  place of its own inverter. The points are the circuit's sequential edges, so the count falls only with
+  fewer separate windows or with shorter chains inside them.
+- The retime ramp's precharge device is 8 um wide in place of 2 um, so the ramp is back at vdd and the
+  tick falls inside the window of the end of ph2. The ramp capacitor is 1.4 % smaller to make up for the
+  larger drain, and retime_tran (schematic) puts the tick within 0.03 us of where it was at tt and at the
+  slow_cold_high and fast_hot_low crossings. In the same run the idle current before the first tick fell
+  from 0.77 to 0.09 uA at tt and from 4.6 to 0.86 uA at fast_hot_low. The whole-buffer run then takes
+  3,726 to 3,759 points a clocked period, 2.4 % fewer, and its two settled periods read 0.0490 and
+  0.0477 pA in place of 0.0494 and 0.0474 pA. 16 um gave no further cut.
