@@ -1,8 +1,8 @@
 """Trim search of one sample in one paused transient: the hold-mode line at codes 16, 0 and 31, the SAR
-against the sensor model, then the chosen code in hold mode and in normal mode at three input levels, 0.2 V
-through 10 MOhm and the others through 1 kOhm, each clocked window followed by its own clock-stopped one.
-With --high-impedance the record reads every level from both sources; that record is a make target, not a
-CI run."""
+against the sensor model, then the chosen code in normal mode at three input levels, 0.2 V through 10 MOhm
+and the others through 1 kOhm, each clocked window followed by its own clock-stopped one. With
+--high-impedance the record also holds the chosen code and reads every level from both sources; that
+record is a make target, not a CI run."""
 
 import os
 import sys
@@ -136,6 +136,7 @@ def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--high-impedance"]):
         raise bench.BenchError(f"unknown arguments {arguments}; the only one is --high-impedance")
+    record = bool(arguments)
     inputs = bench.Inputs.from_environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     offset = hold.comparator_offset(inputs)
@@ -144,7 +145,7 @@ def main():
     schedule = start_schedule()
 
     netlist = bench.buffer_netlist(schedule, inputs.vlogic, bench.CHARGE_OPTIONS)
-    with inputs.session("search", "ourazb trim search", netlist, seconds=9000 if arguments else 6000) as session:
+    with inputs.session("search", "ourazb trim search", netlist, seconds=9000 if record else 6000) as session:
         run = Search(bench.Paused(session, schedule, inputs.vlogic, SAVED), schedule)
 
         # HOLD-MODE LINE
@@ -170,14 +171,14 @@ def main():
         print(f"resolution_pa = {sensor.resolution_pa(probe, seed=seed + 1):.3f}")
 
         # NORMAL MODE
-        # Each window is followed by its own clock-stopped one at the same level and source. At the trim
-        # level the chosen code is held twice in between, once its window has shown it settled. A new
-        # level or source starts with the clock, through 1 kOhm, and a 10 MOhm window takes over half a
-        # period later, once IN has followed.
+        # Each window is followed by its own clock-stopped one at the same level and source. In the record
+        # the chosen code is held twice in between at the trim level, once its window has shown it
+        # settled. A new level or source starts with the clock, through 1 kOhm, and a 10 MOhm window takes
+        # over half a period later, once IN has followed.
         changed = run.period
         schedule.add("code", run.period + 0.05, code)
         clocked, stopped, level, source = {}, {}, hold.VIN_TRIM, 0
-        for index, (window_source, window_level) in enumerate(order(bool(arguments))):
+        for index, (window_source, window_level) in enumerate(order(record)):
             name = window_name(window_source, window_level)
             first = run.period + 1
             if index:
@@ -190,7 +191,7 @@ def main():
                     schedule.add("source", changed + 0.55, 1)
                 level, source = window_level, window_source
             _, clocked[(source, level)] = run.window(f"iin_{name}", changed, first)
-            if not index:
+            if not index and record:
                 chosen_test, period = hold.add_hold_test(schedule, run.period)
                 run.to(period)
                 held, _ = hold.hold_figures(run.time, run.nodes, chosen_test)
@@ -206,8 +207,9 @@ def main():
     leak = stopped[(0, hold.VIN_TRIM)]
     for line_code, value in normal.items():
         print(f"normal_code{line_code}_pa = {charge.clock_related_pa(value, leak):.5f}")
-    print(f"line_error_pa = {model(code) - held:.5f}")
-    print(f"hold_to_normal_pa = {trim - held:.5f}")
+    if record:
+        print(f"line_error_pa = {model(code) - held:.5f}")
+        print(f"hold_to_normal_pa = {trim - held:.5f}")
     print(f"iin_abs_max_pa = {abs(charge.worst(measured.values())):.5f}")
     print(f"model_error_pa = {abs(model(code) - trim):.5f}")
 

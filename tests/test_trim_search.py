@@ -96,8 +96,9 @@ def search(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(hold, "hold_figures", lambda time, nodes, test: (0.05, 0.3e-3))
     monkeypatch.setattr("sys.argv", ["trim_search"])
 
-    def run(**settings):
+    def run(record=False, **settings):
         made["settings"] = settings
+        monkeypatch.setattr("sys.argv", ["trim_search"] + ["--high-impedance"] * record)
         trim_search.main()
         figures = {}
         for line in capsys.readouterr().out.splitlines():
@@ -144,7 +145,15 @@ def test_line_codes_then_the_chosen_code_then_the_levels(search):
     assert figures["iin_1k_0p85v_first"] > firsts[-1] + 5
     levels = [figures[f"iin_{trim_search.window_name(*key)}_first"] for key in trim_search.order()]
     assert levels == sorted(levels)
+    assert "hold_chosen_pa" not in figures
+
+
+def test_the_record_holds_the_chosen_code_between_its_windows(search):
+    figures, session = search(record=True)
     assert figures["hold_to_normal_pa"] == pytest.approx(figures["iin_1k_0p85v_pa"] - 0.05, abs=1e-4)
+    assert figures["iin_stopped_1k_0p85v_first"] > figures["iin_1k_0p85v_first"] + charge.WINDOW_PERIODS + 5
+    for source, level in trim_search.order(True):
+        assert f"iin_{trim_search.window_name(source, level)}_pa" in figures
 
 
 def test_changes_reach_the_run_only_after_a_mark(search):
