@@ -292,8 +292,12 @@ CORE_BENCH = """
 .option rshunt=1e12
 
 * SUPPLY AND BIAS
+* The self-biased reference also has a state with no current, and in the whole core's operating point
+* gmin and source stepping found it at ff_hot in one mismatch sample, so its nodes start from the
+* reference's own operating point.
 vsupply vdd 0 {{vdd}}
 xbias vdd 0 nbias pbias vref ready bias_reference
+.nodeset {nodeset}
 
 * PHASES AS JUST AFTER PH1 FALLS
 {controls}
@@ -366,16 +370,45 @@ def read_capacitances(log, nodes=PROBED, limits=CAPACITANCE_RANGE):
     return values
 
 
-def core_deck(inputs):
+# The ready delay node, charged by 30 nA, also came out at 0.47 V with ready low in that operating point.
+BIAS_NODES = ("nbias", "pbias", "vref", "ready", "xbias.delay", "xbias.readyb")
+
+
+def _label(node):
+    return node.replace(".", "_") + "_v"
+
+
+BIAS_BENCH = """
+vsupply vdd 0 {vdd}
+xbias vdd 0 nbias pbias vref ready bias_reference
+.control
+op
+""" + "".join(f'let {_label(node)} = v({node})\necho "{_label(node)} = $&{_label(node)}"\n' for node in BIAS_NODES) + """.endc
+"""
+
+
+def bias_point(inputs):
+    """The reference's own operating point, node by node; it must be running."""
+    log = inputs.simulate("bias_point", "bias reference operating point", BIAS_BENCH)
+    levels = figures(log, [_label(node) for node in BIAS_NODES])
+    if levels["ready_v"] < inputs.vdd / 2 or not BIAS_RANGE[0] <= inputs.vdd - levels["pbias_v"] <= BIAS_RANGE[1]:
+        raise SensorInputError(f"the bias reference is not running alone: pbias {levels['pbias_v']:.3f} V, ready {levels['ready_v']:.3f} V")
+    return {node: levels[_label(node)] for node in BIAS_NODES}
+
+
+def core_deck(inputs, bias):
     wires = "\n".join(wire_load(node).replace(" vss ", " 0 ") for node in ("a", "b", "azp", "azn", "nullp", "vref"))
-    return CORE_BENCH.format(controls=core_controls(inputs.vdd), level=TRIM_LEVEL, ohms=SOURCE_OHMS, wires=wires)
+    nodeset = " ".join(f"v({node})={value:.6g}" for node, value in bias.items())
+    return CORE_BENCH.format(controls=core_controls(inputs.vdd), level=TRIM_LEVEL, ohms=SOURCE_OHMS, wires=wires,
+                             nodeset=nodeset)
 
 
 def node_capacitance(inputs, report=print):
     """Capacitance of nodes A and B in farads in the state in which S1 opens: ph1, ph2 and ph3 low, the
     other node held, with the offset amplifier's gates, its load and the top level's wire loads. From a .ac
     admittance at the trim level."""
-    log = inputs.simulate("node_capacitance", "node A and B capacitance", core_deck(inputs) + capacitance_control())
+    deck = core_deck(inputs, bias_point(inputs)) + capacitance_control()
+    log = inputs.simulate("node_capacitance", "node A and B capacitance", deck)
     levels = figures(log, ["ready_v", "pair_v"])
     if levels["ready_v"] < inputs.vdd / 2:
         raise SensorInputError("the bias reference is not ready")

@@ -193,3 +193,12 @@ def test_comparator_noise_without_preamplifier_gain_fails(tmp_path):
     inputs.netlist.write_text(faulty)
     with pytest.raises(SensorInputError, match="gain"):
         sensor_inputs.comparator_noise(inputs, print)
+
+
+def test_the_core_deck_starts_from_the_references_own_point():
+    class Inputs:
+        vdd = 3.6
+    bias = {"nbias": 0.65, "pbias": 2.86, "vref": 1.32, "ready": 3.6, "xbias.delay": 3.6, "xbias.readyb": 0.0}
+    deck = sensor_inputs.core_deck(Inputs(), bias)
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(pbias)=2.86" in nodeset and "v(xbias.delay)=3.6" in nodeset and "v(xbias.readyb)=0" in nodeset
