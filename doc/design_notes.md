@@ -249,6 +249,12 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
 - The latch's noise cannot come from .noise, because with the strobe asserted the operating point is
   latched; the bound stays under 2 uV. With every phase low the switch core's operating point failed,
   and 1 TOhm from every node to ground mends it in that deck.
+- In the CI run of commit "Pending: the chosen code's hold, ...", the node A deck failed at ff_hot in
+  mismatch sample 2 ("the bias reference is not ready"), so that sample's trim search gave no figure.
+  Gmin and source stepping had found an operating point with the reference running but the ready delay
+  node, charged by 30 nA, at 0.47 V. The deck now takes a .nodeset from the reference's own operating
+  point, delay and ready nodes included, and reads 91 fF for node A in that sample (a run of the deck
+  on the same sample's netlist).
 
 ## Whole buffer
 
