@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 
 corner_name = $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
-conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+conditions  = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vin=$(VIN))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SEEDS  ?= 8

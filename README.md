@@ -138,17 +138,18 @@ with the configurations one after the other and decision_polarity as one job of 
 
 | Command | What it does |
 |---|---|
-| `make sim` | Whole-buffer transient (buffer_tran) at one corner: `make sim CORNER=ss TEMP=0 VDD=3.0` |
+| `make sim` | Whole-buffer transient (buffer_tran) at one corner, at the three input levels or at VIN, into build/signoff/sim: `make sim CORNER=ss TEMP=0 VDD=3.0 VIN=0.85` |
 | `make test` | pytest, the trim logic's Icarus bench, then `signoff run` on every configuration in signoff/ (the switch core's beside the buffer's), then prints signoff/pending |
 | `make step` | Full-scale input step inside ph1 at ss_cold (buffer_step): recovery time and peak error; it has no row and CI does not run it |
-| `make trim-record` | the trim search with every level also read from 10 MOhm, a record longer than CI's run: `make trim-record CORNER=ff` |
+| `make trim-record` | the trim search with every level also read from 10 MOhm and the chosen code held, a record longer than CI's run: `make trim-record CORNER=ff` |
 | `make mc SEEDS=8` | buffer_tran and the code-16 current (untrimmed) over fixed mismatch seeds at tt, tabled per seed (doc/mc.md) |
 | `make crossings` | every development bench of benches/blocks at the crossings of the ranges (doc/crossings.md) |
 | `make layout` | draws the switch core from layout/switch_core.py into build/layout/switch_core.gds (KLayout's Python, $PYTHON_EXE) |
 | `make pex` | extracts the drawn core into build/extracted/ and runs its block bench on it at one corner: `make pex CORNER=ff` |
 
-All set up their own Python environment (.venv) from requirements.txt. CI runs `bash .ci/run`, which
-installs the Debian packages it needs and runs `make test`.
+Every target that simulates the buffer builds its own Python environment (.venv, from requirements.txt)
+and the drawn core first. CI runs `bash .ci/run`, which installs the Debian packages it needs, runs
+`make test`, and runs `make sim` beside it at the lowest priority.
 
 `make trim`, `make model` and `make datasheet` are not built yet. They exit with an error and stand in
 signoff/pending.
