@@ -54,14 +54,14 @@ $(BUILD)/sar/trim_sar_tb.vvp: rtl/trim_sar.sv tb/trim_sar_tb.sv
 sar-bench: $(BUILD)/sar/trim_sar_tb.vvp
 	vvp -n $< | tee $(BUILD)/sar/trim_sar_tb.log | grep -E '^(failures|unknown_after_reset|FAIL|UNKNOWN)'
 
-# The other configurations run beside the buffer's at the lowest priority, so they take the cores that
-# its last benches leave idle; their logs follow its own. The pending list is printed whatever the verdicts.
+# The other configurations run beside the buffer's; their logs follow its own. The pending list is printed
+# whatever the verdicts.
 signoff: venv layout
 	@mkdir -p $(BUILD)/logs
 	@status=0; jobs=""; \
 	for config in $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    log=$(BUILD)/logs/$$(basename $$config .toml).log; \
-	    nice -n 19 signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$log"; \
+	    signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$log"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for job in $$jobs; do wait $${job%%:*} || status=1; cat $${job#*:}; done; \

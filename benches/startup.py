@@ -3,6 +3,7 @@ voltage of the boosted switches, their drivers and the DAC through power-up and 
 codes 0 and 31."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from ourazb import bench, settling, terminals
@@ -145,9 +146,12 @@ def main():
     node_pairs = pairs(inputs)
     nodes = sorted({node for pair in node_pairs for node in pair if node != "0"})
     settles, highs, failures = [], [], []
-    # A run that fails its bias checks still reports its terminal voltages, and the other run still runs.
+    # The two ramps are independent runs, so they run side by side; the sign-off's last benches leave cores idle.
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        for done in [pool.submit(simulate, inputs, run, vin, nodes, index) for index, run in enumerate(RUNS)]:
+            done.result()
+    # A run that fails its bias checks still reports its terminal voltages, and the other run still counts.
     for index, run in enumerate(RUNS):
-        simulate(inputs, run, vin, nodes, index)
         highs.append(measure_terminals(inputs, run, node_pairs, nodes, index))
         try:
             settles.append(measure_bias(inputs, run, index, window))

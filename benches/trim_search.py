@@ -23,6 +23,7 @@ SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
 # slides one period at a time from its first possible period until three periods are in steady state, at
 # most SLIDE times, so each sample waits as long as its own loop needs.
 POWER_UP = 10
+CODE_WAIT = 2          # periods between a code change and its holds where no window is read
 SLIDE = 18
 STOPPED_AFTER = 2      # the first clock-stopped window starts this many periods after the clock stops
 PERIODS = 420          # the transient's length, never reached; alter takes at most about 490 PWL points
@@ -149,16 +150,22 @@ def main():
         run = Search(bench.Paused(session, schedule, inputs.vlogic, SAVED), schedule)
 
         # HOLD-MODE LINE
-        # Each code is read in normal mode until three periods are in steady state, then held twice.
+        # After power-up the first code is read in normal mode until three periods are in steady state, then
+        # held twice. In CI each later code is held after CODE_WAIT periods, which took the sliding windows
+        # of the record one to three periods; the record reads every code's window.
         tests, normal = {}, {}
         code, changed = sensor.RESET_CODE, POWER_UP - 1
         run.to(POWER_UP - 1)
         for line_code in hold.LINE_CODES:
+            start = run.period
             if line_code != code:
                 code, changed = line_code, run.period
                 schedule.add("code", run.period + 0.05, code)
-            _, normal[code] = run.window(f"normal_code{code}", changed, run.period + 1)
-            tests[code], period = hold.add_hold_test(schedule, run.period)
+                start = run.period + CODE_WAIT
+            if record or line_code == hold.LINE_CODES[0]:
+                _, normal[code] = run.window(f"normal_code{code}", changed, run.period + 1)
+                start = run.period
+            tests[code], period = hold.add_hold_test(schedule, start)
             run.to(period)
         capacitance = hold.line_capacitance(run.time, run.nodes, tests)
         line = hold.line_figures(run.time, run.nodes, tests)

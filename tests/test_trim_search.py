@@ -127,7 +127,7 @@ def test_every_clocked_window_has_its_own_stopped_window(search):
 def test_windows_wait_for_their_own_decay(search):
     fast, _ = search(ratio=0.3)
     slow, _ = search(ratio=0.7)
-    for name in ["normal_code0", "iin_1k_0p85v", "iin_1k_1p5v"]:
+    for name in ["iin_1k_0p85v", "iin_10meg_0p2v", "iin_1k_1p5v"]:
         assert slow[f"{name}_waited"] > fast[f"{name}_waited"] >= charge.WINDOW_PERIODS
     # both read within what the window admits of a remaining decay
     assert slow["iin_abs_max_pa"] == pytest.approx(fast["iin_abs_max_pa"], abs=0.01)
@@ -138,14 +138,26 @@ def test_a_window_that_never_settles_fails(search):
         search(ratio=0.97)
 
 
-def test_line_codes_then_the_chosen_code_then_the_levels(search):
+def test_ci_reads_a_window_only_for_the_first_line_code(search):
     figures, session = search()
+    assert "normal_code16_first" in figures
+    assert not [code for code in hold.LINE_CODES[1:] if f"normal_code{code}_first" in figures]
+    # each later code is held CODE_WAIT periods after it is set
+    changes = sorted(period for period, _ in session.schedule.code)[1:3]
+    holds = sorted(period for period, level in session.schedule.hold if level)
+    for change in changes:
+        first_hold = min(period for period in holds if period > change)
+        assert first_hold - change == pytest.approx(trim_search.CODE_WAIT, abs=1e-9)
+
+
+def test_line_codes_then_the_chosen_code_then_the_levels(search):
+    figures, session = search(record=True)
     firsts = [figures[f"normal_code{code}_first"] for code in hold.LINE_CODES]
     assert firsts == sorted(firsts)
     assert figures["iin_1k_0p85v_first"] > firsts[-1] + 5
-    levels = [figures[f"iin_{trim_search.window_name(*key)}_first"] for key in trim_search.order()]
+    levels = [figures[f"iin_{trim_search.window_name(*key)}_first"] for key in trim_search.order(True)]
     assert levels == sorted(levels)
-    assert "hold_chosen_pa" not in figures
+    assert "hold_chosen_pa" not in search()[0]
 
 
 def test_the_record_holds_the_chosen_code_between_its_windows(search):
