@@ -1,9 +1,9 @@
 .subckt retime vdd vss ph2 nbias hold strobe swap holdr holdrb stroberet swapr release
 
 * RAMP FROM THE START OF PH2
-Xprecharge ramp ph2 vdd vdd sg13_hv_pmos w=8u l=0.5u ; holds the ramp at vdd outside ph2, wide so the tick falls among the time steps of the ph2 edge
+Xprecharge ramp ph2 vdd vdd sg13_hv_pmos w=2u l=0.5u ; holds the ramp at vdd outside ph2
 Xsink ramp nbias vss vss sg13_hv_nmos w=0.5u l=8u ; about 60 nA, a sixteenth of the unit
-Xramp_cap ramp vss cap_cmim w=17.87u l=17.87u ; 0.48 pF, trimmed for the precharge drain, trips about 15 us into ph2
+Xramp_cap ramp vss cap_cmim w=18u l=18u ; 0.49 pF, trips about 15 us into ph2
 
 * TICK
 * The ramp crosses an inverter near half of vdd and two squaring inverters sharpen its slow edge. A

@@ -491,3 +491,8 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   from 0.77 to 0.09 uA at tt and from 4.6 to 0.86 uA at fast_hot_low. The whole-buffer run then takes
   3,726 to 3,759 points a clocked period, 2.4 % fewer, and its two settled periods read 0.0490 and
   0.0477 pA in place of 0.0494 and 0.0474 pA. 16 um gave no further cut.
+- That retime change was taken out again. In the CI run of commit "Pending: the chosen code's hold,
+  ...", buffer_tran at ss_cold and 1.5 V and clock_phases at ss_cold stopped with "timestep too small"
+  at node in 0.14 us and 0.12 us into the supply ramp, and the same buffer_tran run passes with the
+  2 um precharge and the old ramp capacitor (`signoff sim`, 0.82 uV of drift). The 2.4 % of time points
+  did not justify finding why.
