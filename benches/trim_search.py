@@ -24,6 +24,7 @@ SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
 # most SLIDE times, so each sample waits as long as its own loop needs.
 POWER_UP = 10
 CODE_WAIT = 2          # periods between a code change and its holds where no window is read
+LINE_START = 15        # the first hold where no window is read
 SLIDE = 18
 STOPPED_AFTER = 2      # the first clock-stopped window starts this many periods after the clock stops
 PERIODS = 420          # the transient's length, never reached; alter takes at most about 490 PWL points
@@ -150,19 +151,20 @@ def main():
         run = Search(bench.Paused(session, schedule, inputs.vlogic, SAVED), schedule)
 
         # HOLD-MODE LINE
-        # After power-up the first code is read in normal mode until three periods are in steady state, then
-        # held twice. In CI each later code is held after CODE_WAIT periods, which took the sliding windows
-        # of the record one to three periods; the record reads every code's window.
+        # The record reads each code in normal mode until three periods are in steady state and then holds
+        # it twice. CI holds the first code LINE_START periods after power-up and each later one CODE_WAIT
+        # periods after its change, which is what the record's windows took at tt and ff_hot; at ss_cold
+        # the common mode still settles from power-up (integrator_powerup in signoff/pending).
         tests, normal = {}, {}
         code, changed = sensor.RESET_CODE, POWER_UP - 1
         run.to(POWER_UP - 1)
         for line_code in hold.LINE_CODES:
-            start = run.period
+            start = max(run.period, LINE_START)
             if line_code != code:
                 code, changed = line_code, run.period
                 schedule.add("code", run.period + 0.05, code)
                 start = run.period + CODE_WAIT
-            if record or line_code == hold.LINE_CODES[0]:
+            if record:
                 _, normal[code] = run.window(f"normal_code{code}", changed, run.period + 1)
                 start = run.period
             tests[code], period = hold.add_hold_test(schedule, start)

@@ -1,6 +1,6 @@
-"""CPU seconds of each bench of a signoff run, from its run folders. A command bench prints its
-simulations' CPU seconds as cpu_s; a deck's run gets the time from its command file to its log's last
-write, one core each."""
+"""CPU seconds of each bench of a signoff run, from its run folders. A command bench of the project prints
+its simulations' CPU seconds as cpu_s; any other run gets the time from its command file to its log's
+last write, one core each."""
 
 import sys
 from collections import defaultdict
@@ -11,14 +11,13 @@ from .mc import TableError, figures
 
 def run_seconds(run):
     """(seconds, 'cpu' or 'wall') of one run folder."""
-    command, deck = run / "command.log", run / "run.log"
-    if command.is_file():
-        found = figures(command)
-        if "cpu_s" not in found:
-            raise TableError(f"{command}: no cpu_s line")
-        return found["cpu_s"], "cpu"
-    if deck.is_file() and (run / "run.log.cmd").is_file():
-        return deck.stat().st_mtime - (run / "run.log.cmd").stat().st_mtime, "wall"
+    for log in (run / "command.log", run / "run.log"):
+        started = log.with_name(log.name + ".cmd")
+        if log.is_file() and started.is_file():
+            found = figures(log)
+            if "cpu_s" in found:
+                return found["cpu_s"], "cpu"
+            return log.stat().st_mtime - started.stat().st_mtime, "wall"
     raise TableError(f"{run}: no log")
 
 

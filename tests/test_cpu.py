@@ -11,6 +11,7 @@ def run(folder, bench, point, text=None, deck_seconds=None):
     path.mkdir(parents=True)
     if text is not None:
         (path / "command.log").write_text(text)
+        (path / "command.log.cmd").write_text("cd . && python3 -m benches.x\n")
     if deck_seconds is not None:
         (path / "run.log.cmd").write_text("cd . && ngspice -b run.sp\n")
         (path / "run.log").write_text("figure = 1\n")
@@ -28,10 +29,12 @@ def test_totals_and_longest_in_order(tmp_path):
     assert lines[3] == "| buffer_tran | 1 | 120 | 120 | wall |"
 
 
-def test_a_command_log_without_cpu_fails(tmp_path):
-    run(tmp_path, "trim_search", "tt_sample_1", "code = 16\n")
-    with pytest.raises(TableError, match="cpu_s"):
-        cpu.table(tmp_path)
+def test_a_command_without_cpu_counts_its_wall_time(tmp_path):
+    path = run(tmp_path, "sar_bench", "tt", "failures = 0\n")
+    (path / "command.log.cmd").write_text("cd . && make -s sar-bench\n")
+    start = (path / "command.log.cmd").stat().st_mtime
+    os.utime(path / "command.log", (start + 7, start + 7))
+    assert cpu.table(tmp_path).splitlines()[2] == "| sar_bench | 1 | 7 | 7 | wall |"
 
 
 def test_a_run_without_a_log_fails(tmp_path):

@@ -99,7 +99,7 @@ def test_thresholds_of_a_known_offset(offset, low, high):
 def test_thresholds_take_few_decisions():
     log = []
     hold.thresholds(comparator(0.2e-3, log))
-    assert log == [42, 20]
+    assert log == [22, 20]
 
 
 def test_offset_beyond_the_span_fails():

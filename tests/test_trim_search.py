@@ -138,10 +138,10 @@ def test_a_window_that_never_settles_fails(search):
         search(ratio=0.97)
 
 
-def test_ci_reads_a_window_only_for_the_first_line_code(search):
+def test_ci_holds_the_line_codes_after_fixed_waits(search):
     figures, session = search()
-    assert "normal_code16_first" in figures
-    assert not [code for code in hold.LINE_CODES[1:] if f"normal_code{code}_first" in figures]
+    assert not [code for code in hold.LINE_CODES if f"normal_code{code}_first" in figures]
+    assert min(period for period, level in session.schedule.hold if level) == pytest.approx(trim_search.LINE_START + hold.REQUEST)
     # each later code is held CODE_WAIT periods after it is set
     changes = sorted(period for period, _ in session.schedule.code)[1:3]
     holds = sorted(period for period, level in session.schedule.hold if level)
