@@ -442,7 +442,10 @@ Found by a review of the landed sign-off run and of the plan's revision after th
      - clock_phases is a sign-off bench on the whole buffer with the project row clock_gaps (5 ns at every
        corner); the fault is aimed at it and reads -13.03 ns at tt. The trim_step_min catch stays as a
        release record.
-     - clock_phases and the fault nesting_removed_gaps (CI)
+     - clock_phases and the fault nesting_removed_gaps (CI). In the CI run of commit "Pending: the
+       chosen code's hold, ..." clock_phases stopped at ss_cold in the supply ramp with the retime
+       change of that commit, so the fault could catch nothing; with the change reverted `signoff sim`
+       reads 13.78 ns there.
      - yes
    * - SR10
      - buffer_tran averaged its last two periods without checking that they agree; the integrator's
@@ -458,12 +461,15 @@ Found by a review of the landed sign-off run and of the plan's revision after th
      - Each line point was held within one period of its code change while the loop was still
        re-nulling, and model_error_pa reached 0.43 and 0.27 pA at ss_cold.
      - S
-     - Each line code and the chosen code are read in normal mode until three periods are in steady
-       state before they are held. The chosen code is held as well, so the bench prints the line's
+     - In `make trim-record` each line code is read in normal mode until three periods are in steady
+       state before it is held, and the chosen code is held as well, so the record prints the line's
        error at the chosen code (line_error_pa) apart from the hold-to-normal difference
-       (hold_to_normal_pa), and the normal-mode current at codes 0, 16 and 31.
-     - trim_search at every corner (CI)
-     - yes
+       (hold_to_normal_pa). CI holds the first code 15 periods after power-up and each later code two
+       periods after its change, because the windows did not fit CI's time; in the CI run of commit
+       "Pending: the chosen code's hold, ..." (windows before every line code) model_error_pa was 0.017
+       to 0.155 pA.
+     - trim_search at every corner (CI, fixed waits); `make trim-record` (not run on the current cells)
+     - partly
    * - SR12
      - Two samples gave no figure: a window that had not settled after a fixed wait ended the run, and
        the loop's G in the whole buffer was not known.
@@ -476,7 +482,9 @@ Found by a review of the landed sign-off run and of the plan's revision after th
    * - RV7
      - Twelve trim searches of about 52 minutes in two waves did not fit a 60-minute CI.
      - S
-     - Waits that end when each window has settled, a faster loop, and the CPU seconds of every bench
-       printed after the sign-off (ourazb/cpu.py) and recorded in the README.
+     - Waits that end when each window has settled, a faster loop, fixed waits for the line in CI, and
+       the CPU seconds of every bench printed after the sign-off (ourazb/cpu.py) and recorded in the
+       README. Not met: the CI run of commit "Pending: the chosen code's hold, ..." took 7,179 s
+       (ci_time in signoff/pending).
      - The CI run named in the README
-     - yes
+     - partly

@@ -35,104 +35,115 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 ## Results
 
 The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit
-"decision_polarity: one job a case; ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C).
-The switch core is the extracted layout in every whole-buffer bench; every other block is schematic.
-That run took 5,067 s and ended SIGNOFF OPEN for ourazb (13 of 23 specification items passed, everything
-that failed is in signoff/pending) and SIGNOFF PASS for switch_core. The sensor model has changed since
-(commit "Sensor model: ..."): the resolution and SAR figures below come from the model of that run.
-`make test` rewrites the whole table in build/signoff/ourazb/spec/table.md. Rows that are missed or not
-built stand, with their reasons, in signoff/pending.
+"Pending: the chosen code's hold, ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C). The
+switch core is the extracted layout in every whole-buffer bench; every other block is schematic. That run
+took 7,179 s and ended SIGNOFF FAIL, and three causes of it were mended after it without a second full
+run:
+
+- The retime cell's wider ramp precharge (taken in that commit) stopped buffer_tran at ss_cold and 1.5 V
+  and clock_phases at ss_cold in the supply ramp; it is reverted, and `signoff sim` then gives 0.82 uV of
+  drift (buffer_tran) and a 13.78 ns gap (clock_phases) there. With those two rows failing, the nesting
+  fault could catch nothing.
+- The node A deck found a wrong operating point at ff_hot in sample 2, so that trim search gave no
+  figure. It now starts from the bias reference's own operating point; a `signoff sim` run of that
+  sample read iin_abs_max_pa 0.247 pA and resolution_pa 0.060 pA.
+- The switch core's configuration and `make sim` ran at the lowest priority and timed out; they now run
+  at normal priority.
+
+After that run CI's trim search holds its line codes after fixed waits (line_windows in signoff/pending),
+so the trim figures of the next run will differ from these. `make test` rewrites the whole table in
+build/signoff/ourazb/spec/table.md. Rows that are missed or not built stand, with their reasons, in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.0016 / 0.0012 / 0.0011 | 0.0043 / 0.0043 / 0.0048 | 0.0005 / 0.0023 / 0.0005 | met |
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.000001 / 0.00005 / 0.00008 | 0.00025 / 0.00032 / see above | 0.00035 / 0.00037 / 0.00034 | met |
+| buffer_settled (project row, drift between the last two periods) | 10 uV max | 0.11 to 0.12 | 0.80 (0.2 and 0.85 V) | 0.0005 or less | met |
 | supply_current | 0.4 mA max | 0.175 | | | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.84 to 1.88 | 2.39 to 2.43 | met |
-| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.8 | 63.4 to 63.8 | 56.8 to 58.5 | met |
-| integrator_phase_margin | 50 deg min | 101.9 | 102.9 | 102.9 | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.84 to 1.87 | 2.41 to 2.73 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.7 | 63.3 to 63.6 | 57.2 to 58.7 | met |
+| integrator_phase_margin | 50 deg min | 102.3 | 103.2 | 103.3 | met |
+| integrator_common_mode (project row) | 10 mV max | 0.45 | 4.00 | 4.50 | met |
+| clock_gaps (project row, smallest phase gap) | 5 ns min | 11.86 | see above | 11.47 | met |
 | startup (settling to ready) | 100 us max | 44.6 | 53.6 | 35.4 | met |
 | terminal_voltage | 3.6 V max | 3.51 | 3.15 | 3.88 | missed at ff_hot |
-| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.153, 0.263 | 0.136, 0.226 | 0.168, 0.306 | met |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.151, 0.265 | 0.137, 0.226 | 0.166, 0.306 | met |
 | untrimmed_in_range | 0 pA min | 2.82 | 2.49 | 3.19 | met |
-| iin_untrimmed (code 16, reported) | none | -0.019 | 0.012 | -0.015 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | 0.052 to 0.157 | 0.075 to 0.470 | 0.319 to 0.563 (3 samples) | one ff_hot sample unsettled |
-| sensor_resolution (4 samples) | 0.1 pA max | 0.15 | 0.13 to 0.14 | 0.16 to 0.17 | missed (model of that run) |
+| iin_untrimmed (code 16, reported) | none | -0.021 | 0.008 | -0.012 | reported |
+| iin_trimmed (worst of 4 samples) | 1 pA max | 0.137 to 0.195 | 0.110 to 0.192 | 0.164 to 0.272 (3 samples) | met in the samples that ran |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.050 | 0.050 | 0.050 to 0.060 (3 samples) | met in the samples that ran |
 | decision_polarity (project row, 4 cases) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 
+The trim search runs each sample in one paused transient. It holds codes 16, 0 and 31 to draw the
+hold-mode line, reads INP's hold capacitance from the resample charge and INP's slope at codes 0 and 31
+(3.75 to 4.25 pF), runs the SAR against the sensor model with this sample's comparator offset (staircases,
+-0.015 to +0.015 mV), the comparator's noise from its .noise at the strobe bias (25 to 32 uV rms, an
+estimate) and node A from the extracted core (90 to 93 fF). It then reads the chosen code in normal mode
+at 0.85 and 1.5 V through 1 kOhm and at 0.2 V through 10 MOhm. Each clocked window is three periods that
+slide a period at a time until they agree within 0.005 pA with a remaining decay below 0.01 pA, and each
+is followed by its own clock-stopped window at the same level and source. In the run above the SAR chose
+codes 14 to 18, the normal-mode current at the chosen code sat within 0.16 pA of the line
+(model_error_pa 0.017 to 0.155 pA), the trimmed currents lay between -0.195 and +0.272 pA, and the null
+correction showed a loop gain of 0.79 to 0.93 a period after the code changes. `make trim-record`
+also reads a window before each line code's holds, holds the chosen code, and reads every level from both
+sources; it has not been run on the current cells.
+
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
-corner, with the extracted core's steps between 0.137 and 0.302 pA. Each code is still read from one
-period; the two-period agreement is listed as sweep_windows in signoff/pending.
+corner, with steps between 0.137 and 0.306 pA. Each code is still read from one period (sweep_windows in
+signoff/pending).
 
-The trim search (trim_search) trims each sample at 0.85 V from the hold-mode line and then reads the
-chosen code in normal mode at 0.85 and 1.5 V through 1 kOhm and at 0.2 V through 10 MOhm, each window
-from two periods that must agree within 0.005 pA. In the run above it chose codes 14 to 21, read INP's
-hold capacitance as 3.75 to 4.25 pF, and eleven of twelve samples read every window. ff_hot sample 1
-stopped at its first window, five periods after the code change (0.2433 and 0.2342 pA). The normal-mode
-current sat within 0.43 pA of the hold-mode line that the SAR trims against (model_error_pa). The sensor
-model of that run counted the pedestal of HOLD's edge, which the comparator's preamplifier stores at the
-release; the model now leaves it out, and from that run's printed figures it gives a resolution of 0.09
-to 0.10 pA in every sample and one code lower in four of the eight tt and ss_cold samples (a scratch
-computation, doc/design_notes.md, Comparator). `make trim-record` runs the same search with every level
-read from both sources; it has not been run on the current cells.
-
-The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pairs are a
-code line dipping below vss behind its level shifter (tt, 3.71 V) and a dummy gate against its driver's
-reset node at the first phase (ff_hot, 3.99 V).
+The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pair is a
+dummy gate against its driver's reset node at the first phase (ff_hot, 3.875 V).
 
 The other behaviour a user sees:
 
 - Start-up. ready rises 35 to 54 us after a fast supply ramp, and the phases start 374 us after it,
-  once the clock generator has counted its periods.
-  With a 1 ms ramp ready rises 142 to 421 us before the ramp ends, so the loop starts on a rising
-  supply (ready_ramp in signoff/pending).
+  once the clock generator has counted its periods. With a 1 ms ramp ready rises before the ramp ends
+  (ready_ramp in signoff/pending). Power-up also lifts the integrator's common mode, which then needs up
+  to 14 periods at ss_cold (integrator_powerup).
 - Load on IN. IN carries the sample-and-hold's input and, through a swap gate, the comparator's
   preamplifier (about 0.18 pF), and the clock-related current above. A comparator strobe kicks IN by
   0.12 to 0.27 mV through 10 MOhm (comparator_tran block bench, schematic).
-- Input steps. After a 0.2 to 1.5 V step inside ph1 the output error is back within 50 uV after
-  250 us at tt, with a peak period error of 0.27 mV (buffer_step, a `signoff sim` run on the schematic
-  with the 4.5 pF integrator). With the 12 pF integrator it took 438, 375 and 375 us at tt, ss_cold and
-  ff_hot. It has not been run with the present 3.2 pF integrator, whose az_loop block bench nulls an
-  offset step in 5, 6 and 4 periods against 7, 8 and 6 with 4.5 pF.
-- Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of the range after
-  trim are not known yet, because the trim search stops before the other levels (trim_level in
-  signoff/pending).
+- Input steps. With the 1.6 pF integrator the loop gains 0.79 to 0.93 a period in the whole buffer, so
+  an offset change is nulled in two to four periods. buffer_step has not been run with it; with the
+  4.5 pF integrator the output error was back within 50 uV 250 us after a 0.2 to 1.5 V step at tt.
+- Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of a range after
+  trim are not known yet (trim_level in signoff/pending).
 
-The mismatch run at tt (doc/mc.md, on the cells before the repairs of this run) shows the auto-zero loop
-moving the null correction by up to 7.9 mV while the error settles to 0.1 mV or less in all eight
-seeds, and a code-16 current of -0.07 to +0.61 pA. The block benches at the crossings of the ranges are
-in doc/crossings.md.
+The mismatch run at tt (doc/mc.md, on earlier cells) shows the auto-zero loop moving the null correction
+by up to 7.9 mV while the error settles to 0.1 mV or less in all eight seeds. The block benches at the
+crossings of the ranges are in doc/crossings.md, also on earlier cells.
 
 ## CPU time
 
-The whole buffer has 396 MOS. A clocked period at tt costs about 1,700 time points and 15 to 19 CPU
-seconds at the voltage benches' tolerances (a 12-period scratch run at tt), and about 3,600 to 4,500
-points and 25 to 32 CPU seconds at the input-current benches' tolerances. A period before the phases
-start costs about a fifth of a clocked one, and a period with the clock stopped about a twentieth. Four
-fifths of the points fall in the 40 ns after each clock edge, 1,730 after the rising edge and 1,490 after
-the falling one in a period at tt, in clusters of about 300 points within 2 ns at a median step of 6 to
-7 ps.
+The whole buffer has 396 MOS. A clocked period at tt costs about 3,800 time points at the input-current
+tolerances, about 25 to 32 CPU seconds alone and about 46 with eight runs at once. Four fifths of the
+points fall in seven windows of 2 to 3 ns after the two clock edges, where the phases, the switch core's
+clock lines and drivers, the sample-and-hold and the retime tick switch one after another; they are the
+circuit's own edges (doc/design_notes.md, CPU time). A period with the clock stopped costs about a
+twentieth of a clocked one.
 
-| Bench | Runs in CI | Periods a run | Tolerances |
-|---|---|---|---|
-| trim_search | 12 (3 corners, 4 samples) | 29 for the line, then 34 for the three windows, stopping at the first unsettled one, then 19 with the clock stopped, after two comparator staircases | input current, KLU |
-| trim_sweep | 3 | 49, then 7 with the clock stopped | input current, KLU |
-| buffer_tran | 9 | 14 | voltage |
-| ac_buffer | 9 | 10, 50 ns step cap | voltage |
-| startup | 3, two ramps each | 14 and 27, 0.25 and 0.1 us step caps | voltage |
-| decision_polarity | 4, one for each case | 23 | voltage |
-| ac_integrator | 3 | .ac on three blocks | signoff's |
-| trim_record (`make trim-record`, not in CI) | 1 | 29 for the line, then 64 for six windows, then 19 stopped | input current, KLU |
-| buffer_step (`make step`, not in CI) | 1 | 42 | voltage |
-| untrimmed (`make mc`, not in CI) | 8 samples | 33 | input current, KLU |
+CPU seconds of each bench in the CI run above (ourazb/cpu.py, printed after every `make test`; runs
+marked wall took the time from their start to their log's last write, one core each):
 
-The CI run above took 5,067 s on 8 cores with nothing else running (the ourazb configuration 5,034 s,
-the switch core's beside it), against CI's limit of 7,200 s, the 60-minute budget and the
-specification's aim of 30 minutes (ci_time in signoff/pending). Its twelve trim searches ran as a first
-wave of eight and a second of four, about 43 minutes each, beside the three trim sweeps and the shorter
-benches; the four decision_polarity jobs no longer leave one run alone at the end. The run before it,
-with the configurations one after the other and decision_polarity as one job of 62 periods, spent
-6,818 s in the ourazb configuration alone.
+| Bench | Runs | Seconds in all | Longest run | Kind |
+|---|---|---|---|---|
+| trim_search | 12 | 33,580 | 3,365 | cpu (ff_hot sample 2 failed after 118 s) |
+| trim_sweep | 3 | 6,338 | 2,197 | cpu |
+| buffer_tran | 9 | 2,630 | 364 | wall |
+| startup | 3 | 2,393 | 854 | cpu |
+| decision_polarity | 4 | 2,201 | 588 | cpu |
+| ac_buffer | 9 | 2,061 | 243 | cpu |
+| clock_phases | 3 | 463 | 233 | wall |
+| integrator_cm | 3 | 432 | 159 | wall |
+| ac_integrator | 3 | 3 | 1 | wall |
+
+The run took 7,179 s on 8 cores, against the 60-minute budget and CI's limit of 7,200 s (ci_time in
+signoff/pending). Its twelve trim searches ran in two waves of about 50 minutes, and the trim sweeps and
+the shorter benches took the cores that the second wave left and another 13 minutes after it. Since
+then CI holds the line codes after fixed waits (about 400 CPU s a search less), startup runs its two
+ramps side by side, and the comparator staircase spans +-0.5 mV.
 
 ## Commands
 
@@ -148,8 +159,8 @@ with the configurations one after the other and decision_polarity as one job of 
 | `make pex` | extracts the drawn core into build/extracted/ and runs its block bench on it at one corner: `make pex CORNER=ff` |
 
 Every target that simulates the buffer builds its own Python environment (.venv, from requirements.txt)
-and the drawn core first. CI runs `bash .ci/run`, which installs the Debian packages it needs, runs
-`make test`, and runs `make sim` beside it at the lowest priority.
+and the drawn core first. CI runs `bash .ci/run`, which installs the Debian packages it needs, builds
+the environment and the drawn core, and runs `make test` with `make sim VIN=0.85` beside it.
 
 `make trim`, `make model` and `make datasheet` are not built yet. They exit with an error and stand in
 signoff/pending.
