@@ -106,8 +106,7 @@ class Schedule:
         times, values = np.array(points).T
         marks = (np.arange(self.periods + 1) + MARK) * PERIOD
         marks = marks[np.min(np.abs(marks[:, None] - times[None, :]), axis=1) > 2 * EDGE]
-        merged = sorted([*points, *zip(marks, np.interp(marks, times, values))])
-        return merged
+        return sorted([*points, *zip(marks, np.interp(marks, times, values))])
 
     @staticmethod
     def _text(points):
@@ -115,11 +114,6 @@ class Schedule:
 
     def code_points(self, bit, vlogic):
         return self._text(self._marked(self._steps(self.code, 0.25, lambda code: vlogic * ((code >> bit) & 1))))
-
-    def alter_code(self, vlogic):
-        """Control commands that hand a paused transient this schedule's code. A code change must already
-        stand in the running sources (with any code), so that its edges are time-step breakpoints."""
-        return [f"alter @vtrim{bit}[pwl] = [ {self.code_points(bit, vlogic)} ]" for bit in range(5)]
 
     def running(self, period):
         if self.stopped_from is not None and period >= self.stopped_from:

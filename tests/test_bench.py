@@ -50,19 +50,3 @@ def test_source_select_closes_for_low_impedance():
     schedule.add("source", 2, 1)
     points = levels(source(schedule, "vselect"))
     assert points[0][1] == 1.0 and points[-1][1] == 0.0
-
-
-def test_altered_code_keeps_the_placeholder_edges():
-    schedule = bench.Schedule(periods=30)
-    schedule.add("code", 0, 16)
-    schedule.add("code", 19.9, 31)
-    running = levels(source(schedule, "vtrim0"))
-    schedule.code = [(period, 6 if period == 19.9 else code) for period, code in schedule.code]
-    altered = schedule.alter_code(1.2)
-    assert len(altered) == 5 and altered[0].startswith("alter @vtrim0[pwl] = [ ")
-    bit0 = [float(word) for word in altered[0].split("[ ")[1].rstrip(" ]").split()]
-    bit1 = [float(word) for word in altered[1].split("[ ")[1].rstrip(" ]").split()]
-    assert bit0[::2] == [time for time, _ in running]
-    assert bit0[-1] == 0 and running[-1][1] == pytest.approx(1.2)
-    assert bit1[-1] == pytest.approx(1.2)
-
