@@ -496,3 +496,11 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   at node in 0.14 us and 0.12 us into the supply ramp, and the same buffer_tran run passes with the
   2 um precharge and the old ramp capacitor (`signoff sim`, 0.82 uV of drift). The 2.4 % of time points
   did not justify finding why.
+- The first CI run with the paused search (commit "Pending: the chosen code's hold, ...") took 7,179 s,
+  21 s under CI's limit, although one of its twelve searches failed after 118 s. The searches took 2,700
+  to 3,400 CPU s each with eight at once (58 clocked periods at tt, about 46 CPU s each), and the windows
+  before each line code cost about ten of those periods; at ss_cold the first window after power-up was
+  in steady state only 18 to 22 periods in. CI now holds the line codes after fixed waits and keeps the
+  windows for the record. A bench initial condition on the offset amplifier's stored-sink gates, to
+  start them near their stored level, did not hold: with uic the gate node went back to 0 V at once,
+  so it was left out.
