@@ -502,5 +502,5 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   before each line code cost about ten of those periods; at ss_cold the first window after power-up was
   in steady state only 18 to 22 periods in. CI now holds the line codes after fixed waits and keeps the
   windows for the record. A bench initial condition on the offset amplifier's stored-sink gates, to
-  start them near their stored level, did not hold: with uic the gate node went back to 0 V at once,
-  so it was left out.
+  start them near their stored level, did not take: with uic the gate node read 0.7 mV at the first
+  time point of a short scratch run, and it was left out.
