@@ -51,7 +51,9 @@ run:
   at normal priority.
 
 After that run CI's trim search holds its line codes after fixed waits (line_windows in signoff/pending),
-so the trim figures of the next run will differ from these. `make test` rewrites the whole table in
+so the trim figures of the next run will differ from these. A `signoff sim` run of that search on the
+final cells, two runs at once, read iin_abs_max_pa 0.136 and 0.111 pA, model_error_pa 0.028 and
+0.020 pA and resolution_pa 0.050 pA in sample 1 at tt and ss_cold, in 2,594 and 2,666 CPU s. `make test` rewrites the whole table in
 build/signoff/ourazb/spec/table.md. Rows that are missed or not built stand, with their reasons, in
 signoff/pending.
 
