@@ -44,7 +44,7 @@ class Search:
         return self.time, self.nodes
 
     def currents(self, first, count):
-        return bench.window_charges(self.time, self.nodes["qm"], first, count) / bench.PERIOD * 1e12
+        return bench.period_currents(self.time, self.nodes["qm"], first, count)
 
     def null_mv(self, periods):
         """The null correction (nullp minus vref) in the hold of each period, where the integrator rests."""
