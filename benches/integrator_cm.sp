@@ -31,7 +31,7 @@ xclock vdd 0 clock ready ph1 ph1b ph2 ph2b ph3 ph3b clock_generator
 vsource source 0 {vin}
 rsourcea source a 1k
 rsourceb source b 1k
-xoffset vdd 0 a b azp azn ph1 ph3 nbias pbias offset_amplifier
+xoffset vdd 0 a b azp azn ready ph3 nbias pbias offset_amplifier
 
 * INTEGRATOR
 xintegrator vdd 0 azp azn nullp vref ph1 nbias pbias integrator

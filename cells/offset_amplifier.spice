@@ -1,5 +1,5 @@
-.subckt offset_amplifier vdd vss a b outp outn ph1 ph3 nbias pbias
-* The integrator's own ph1 switches connect outp and outn, so ph1 and nbias are left unconnected here.
+.subckt offset_amplifier vdd vss a b outp outn ready ph3 nbias pbias
+* The integrator's own ph1 switches connect outp and outn, and nbias is left unconnected here.
 
 * INPUT PAIR
 xmtail tail pbias vdd vdd sg13_hv_pmos w=64u l=2u ng=8 ; 16 pbias units, 16 uA
@@ -32,6 +32,15 @@ xswp outp ph3 gatep vss sg13_hv_nmos w=0.5u l=0.5u ; storage switch, minimum cha
 xcsn gaten vss cap_cmim w=58u l=58u ; 5 pF, 5 us with the sink's 1 uS
 xcsp gatep vss cap_cmim w=58u l=58u ; 5 pF, 5 us with the sink's 1 uS
 
+* POWER-UP PRESET
+* Until ready rises no ph3 has stored the sinks, and a first ph3 from 0 V left their gates about 0.1 V
+* short, so the first ph1 dumped the restore current into the integrator's common mode. While ready is
+* low each sink is diode-connected: it reaches its stored level in a few us of the 35 us or more of reset.
+xrinvn readyb ready vss vss sg13_hv_nmos w=0.5u l=0.5u ; inverter for two minimum gates
+xrinvp readyb ready vdd vdd sg13_hv_pmos w=1u l=0.5u ; inverter for two minimum gates
+xpresetn outn readyb gaten vss sg13_hv_nmos w=0.5u l=2u ; long: leaks less than the storage switch, 0.5 us on 5 pF
+xpresetp outp readyb gatep vss sg13_hv_nmos w=0.5u l=2u ; matched to xpresetn
+
 * WIRE LOADS
 xw1 tail vss cparasitic c=10f
 xw2 drna vss cparasitic c=5f
@@ -45,4 +54,5 @@ xw8 gatep vss cparasitic c=3f
 xw9 gaten vss cparasitic c=3f
 xw10 a vss cparasitic c=3f
 xw11 b vss cparasitic c=3f
+xw13 readyb vss cparasitic c=3f
 .ends offset_amplifier

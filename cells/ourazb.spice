@@ -23,7 +23,7 @@ xcore vdd vss inp out a b ph1 ph1b ph2 ph2b ph3 ph3b code4 code3 code2 code1 cod
 
 * AMPLIFIERS
 xmain vdd vss inp out nullp vref out nbias pbias main_amplifier
-xoffset vdd vss a b azp azn ph1 ph3 nbias pbias offset_amplifier
+xoffset vdd vss a b azp azn ready ph3 nbias pbias offset_amplifier
 xintegrator vdd vss azp azn nullp vref ph1 nbias pbias integrator
 
 * DRIFT SENSOR

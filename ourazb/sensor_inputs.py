@@ -288,8 +288,11 @@ PROBED = ("a", "b")
 
 # With every phase low the boosted gates, the DAC plates and the integrator's inputs have no DC path, and the
 # operating point failed. 1 TOhm from every node to ground gives them one, and adds only a conductance.
+# From the .nodeset below the first Newton pass needs more than ngspice's 100 iterations at ff_hot; past
+# that ngspice falls back to a 10 us transient whose end it keeps as the operating point, with the ready
+# delay still charging (0.46 V, sample 4), so itl1 gives the Newton pass room to reach the DC solution.
 CORE_BENCH = """
-.option rshunt=1e12
+.option rshunt=1e12 itl1=1000
 
 * SUPPLY AND BIAS
 * The self-biased reference also has a state with no current, and in the whole core's operating point
@@ -316,7 +319,12 @@ rprobe_b bsource b {ohms:g}
 
 xcore vdd 0 inp out a b ph1 ph1b ph2 ph2b ph3 ph3b code4 code3 code2 code1 code0
 + codeb4 codeb3 codeb2 codeb1 codeb0 switch_core
-xoffset vdd 0 a b azp azn ph1 ph3 nbias pbias offset_amplifier
+* Once ph3 has stored them the sinks' gates have no DC path, and with them floating the operating point
+* failed at tt. The preset pin low diode-connects each sink as ph3 does, so the operating point holds
+* their stored level; the preset switches touch neither A nor B.
+vpreset presetsource 0 0
+rpreset presetsource preset 1k
+xoffset vdd 0 a b azp azn preset ph3 nbias pbias offset_amplifier
 xintegrator vdd 0 azp azn nullp vref ph1 nbias pbias integrator
 cnullp nullp 0 1p
 

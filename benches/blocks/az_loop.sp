@@ -33,7 +33,7 @@ xs2 out ph1 b 0 sg13_hv_nmos w=2u l=0.5u
 xs3 a ph3 b 0 sg13_hv_nmos w=2u l=0.5u
 
 * AUTO-ZERO PATH
-xoffset vdd 0 a b azp azn ph1 ph3 nbias pbias offset_amplifier
+xoffset vdd 0 a b azp azn ready ph3 nbias pbias offset_amplifier
 xintegrator vdd 0 azp azn nullp vref ph1 nbias pbias integrator
 
 * START AT VREF

@@ -52,7 +52,7 @@ xmain vdd 0 inp out vref vref out nbias pbias main_amplifier
 
 * AUTO-ZERO PATH AS LOAD
 * A and B carry the offset amplifier and its integrator, whose output is left off the main amplifier.
-xoffset vdd 0 a b azp azn ph1 ph3 nbias pbias offset_amplifier
+xoffset vdd 0 a b azp azn ready ph3 nbias pbias offset_amplifier
 xintegrator vdd 0 azp azn nullp vref ph1 nbias pbias integrator
 
 * LOADS
