@@ -1,12 +1,15 @@
 ourazb whole buffer, auto-zero running, settled output error and supply current
 .param vin=0.85
-.param period=62.5u periods=14
+.param period=62.5u periods=11
 .param tstop={periods*period}
 .include ../cells/ourazb.spice
 
 * A settled error of microvolts needs no charge budget, so this run takes looser tolerances than the
-* input-current benches, and 1 TOhm from every node to ground against time-step stalls.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
+* input-current benches, and 1 TOhm from every node to ground against time-step stalls. With ngspice's
+* default solver these tolerances stopped the supply ramp at ss_cold with "timestep too small" at node
+* in after small changes to the cells; KLU passes those runs, in about a third of the time that the
+* sign-off's tolerances take.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12 klu
 
 * SUPPLIES
 * The run starts from a 1 us supply ramp, so the bias, the ready gating and the loop start as in use.
@@ -45,6 +48,6 @@ xdut vdd vlogic 0 in out clk trim4 trim3 trim2 trim1 trim0 hold strobe swap deci
 .meas tran idd_ma param='-supply_a*1000'
 .meas tran null_start_v find par('v(xdut.nullp)-v(xdut.vref)') at={9*period}
 .meas tran null_start_mv param='null_start_v*1000'
-.meas tran null_v find par('v(xdut.nullp)-v(xdut.vref)') at={tstop}
+.meas tran null_v find par('v(xdut.nullp)-v(xdut.vref)') at={tstop-period}
 .meas tran null_mv param='null_v*1000'
 .end

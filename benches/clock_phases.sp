@@ -5,8 +5,10 @@ ourazb whole buffer, non-overlap and nesting gaps of the three phases on their l
 .param half={vdd/2}
 .include ../cells/ourazb.spice
 
-* The gaps are nanoseconds at the clock edges, so the voltage benches' tolerances are enough.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12
+* The gaps are nanoseconds at the clock edges, so the voltage benches' tolerances are enough. With
+* ngspice's default solver they stopped the nesting fault's supply ramp at ss_cold with "timestep too
+* small" at node in; KLU runs it through.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12 klu
 
 * SUPPLIES
 vsupply vdd 0 pwl(0 0 1u {vdd})
