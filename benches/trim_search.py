@@ -19,12 +19,12 @@ SAVED = ["qm", "xdut.inp", "in", "out", "xdut.nullp", "xdut.vref"]
 # through 10 MOhm, which smooths the source current. The record reads every level from both.
 SOURCE = {hold.VIN_TRIM: 0, 0.2: 1, 1.5: 0}
 
-# The run powers up at code 16 and 0.85 V, and the phases start about seven periods in. Every window
+# The run powers up at code 16 and 0.85 V, and the phases start five and a half periods in. Every window
 # slides one period at a time from its first possible period until three periods are in steady state, at
 # most SLIDE times, so each sample waits as long as its own loop needs.
 POWER_UP = 10
 CODE_WAIT = 2          # periods between a code change and its holds where no window is read
-LINE_START = 15        # the first hold where no window is read
+LINE_START = 11        # the first hold: with the sinks preset the current is steady from about period 10
 SLIDE = 18
 STOPPED_AFTER = 2      # the first clock-stopped window starts this many periods after the clock stops
 PERIODS = 420          # the transient's length, never reached; alter takes at most about 490 PWL points
@@ -153,8 +153,7 @@ def main():
         # HOLD-MODE LINE
         # The record reads each code in normal mode until three periods are in steady state and then holds
         # it twice. CI holds the first code LINE_START periods after power-up and each later one CODE_WAIT
-        # periods after its change, which is what the record's windows took at tt and ff_hot; at ss_cold
-        # the common mode still settles from power-up (integrator_powerup in signoff/pending).
+        # periods after its change, which is what the record's windows took at tt and ff_hot.
         tests, normal = {}, {}
         code, changed = sensor.RESET_CODE, POWER_UP - 1
         run.to(POWER_UP - 1)

@@ -7,7 +7,7 @@ import numpy as np
 from ourazb import bench, charge, sweep
 
 VIN = 0.85
-SETTLE = 16          # bias ready, four gated periods, then the loop and CH settle; ff_hot starts slowest
+SETTLE = 11          # phases from 5.5 periods, then the loop and CH settle; steady from about period 10
 # The clock-stopped current is read at the same level and source from the first three stopped periods in
 # steady state, two periods after the stop or later. Stopped periods take about 125 time points, against
 # about 4,000 clocked.

@@ -6,7 +6,7 @@ import numpy as np
 from ourazb import bench, charge, recovery
 
 VIN = 0.85
-SETTLE = 26      # bias ready, the gated periods, then about 18 loop periods
+SETTLE = 10      # phases from 5.5 periods, then about four loop periods
 SPAN = 6         # periods searched for a window in steady state, clocked and stopped alike
 STOPPED = 2
 
