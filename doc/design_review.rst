@@ -488,3 +488,32 @@ Found by a review of the landed sign-off run and of the plan's revision after th
        (ci_time in signoff/pending).
      - The CI run named in the README
      - partly
+   * - CR1
+     - Power-up lifted the integrator's common mode by 0.58 V at tt and 1.11 V at ss_cold, because the
+       offset amplifier's stored-sink gates started the first ph3 at 0 V; the loop then took 7 and 14
+       periods, and every whole-buffer bench waited through them.
+     - M
+     - While ready is low a switch a side diode-connects each sink, so the gates sit at their stored
+       level by the first ph3. integrator_cm reads -5.1, -4.1 and -8.1 mV after power-up and settles
+       within 1 mV in 1 to 2 periods; the trim search's first hold moved from period 15 to 11 and
+       trim_sweep's first code from 16 to 11.
+     - integrator_cm (CI, settle_start_periods printed); trim_search and trim_sweep (CI)
+     - yes
+   * - CR2
+     - In the CI run of commit "Trim search: period currents through bench.period_currents, ..." ff_hot
+       sample 4's node A deck fell back to ngspice's transient operating point, which kept the ready
+       delay still charging, and that sample's trim search gave no figure.
+     - M
+     - The Newton pass gets 1,000 iterations, and the deck holds the offset amplifier's preset on, so the
+       sinks' gates have a DC path. The ready check that refused the false point stays.
+     - tests/test_sensor_inputs.py (schematic deck, low supply); trim_search at every corner (CI)
+     - yes
+   * - CR3
+     - In the same run the nesting fault caught nothing: clock_phases with the patch stopped with
+       "timestep too small" at node in 0.12 us into the supply ramp at ss_cold, with the voltage benches'
+       tolerances and ngspice's default solver.
+     - M
+     - clock_phases and buffer_tran take KLU with the same tolerances; the patched ss_cold run then reads
+       -14.99 ns in about a third of the time the sign-off's tolerances took (143 s against 400 s).
+     - clock_phases and nesting_removed_gaps (CI)
+     - yes

@@ -102,8 +102,9 @@ The other behaviour a user sees:
 
 - Start-up. ready rises 35 to 54 us after a fast supply ramp, and the phases start 374 us after it,
   once the clock generator has counted its periods. With a 1 ms ramp ready rises before the ramp ends
-  (ready_ramp in signoff/pending). Power-up also lifts the integrator's common mode, which then needs up
-  to 14 periods at ss_cold (integrator_powerup).
+  (ready_ramp in signoff/pending). While ready is low the offset amplifier holds its stored sinks at
+  their level, so the integrator's common mode is within 10 mV of its settled value at the first phase
+  and within 1 mV one or two periods later (integrator_cm, `signoff sim`, schematic).
 - Load on IN. IN carries the sample-and-hold's input and, through a swap gate, the comparator's
   preamplifier (about 0.18 pF), and the clock-related current above. A comparator strobe kicks IN by
   0.12 to 0.27 mV through 10 MOhm (comparator_tran block bench, schematic).

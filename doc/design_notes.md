@@ -110,6 +110,20 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   1.05 V later, so in the first ph1 the restore current flows into plus and minus (a scratch run at tt
   and ss_cold with Cint 3.2 pF). Not mended yet: a precharge of the sink gates, or a first ph3 long
   enough to store them, would take this out of every power-up.
+- The offset amplifier now presets its sinks: while ready is low a 0.5u/2u switch a side ties each sink's
+  gate to its drain, so the gates reach their stored level during the 35 to 55 us of reset. integrator_cm
+  (`signoff sim`, schematic) reads a power-up common-mode error of -5.1, -4.1 and -8.1 mV at tt, ss_cold
+  and ff_hot in place of +0.58 and +1.11 V, and the loop is within 1 mV 2, 2 and 1 periods after the
+  first ph1 in place of 7 and 14. In the whole buffer with the extracted core (untrimmed with its wait cut
+  to six periods, nominal samples) the code-16 current is steady from period 10 or 11 at every corner;
+  the trim search's first hold moved from period 15 to 11 and trim_sweep's first code from 16 to 11.
+- Cint and Cref of 0.8 pF were tried in integrator_cm and ac_integrator (scratch copy, `signoff sim`):
+  the common-mode ratio between periods fell to 0.03 to 0.21, the phase margin stayed at 103 to 104 deg,
+  and the settled common-mode error rose to 7.2 mV at ff_hot against the 10 mV row. With G as
+  1 - exp(-x), this would bring the differential step per period from 0.07 to 0.21 down to about 0.005
+  to 0.044 and save two to three periods after each step of IN. Not taken: it would move the loop gain to
+  0.96 to 0.995 against the specification's upper bound of 1.0 and change the noise transfer that the
+  model still has to give.
 
 ## Switch core
 
@@ -255,6 +269,14 @@ benches/blocks/, and whole-buffer figures from the signoff benches.
   node, charged by 30 nA, at 0.47 V. The deck now takes a .nodeset from the reference's own operating
   point, delay and ready nodes included, and reads 91 fF for node A in that sample (a run of the deck
   on the same sample's netlist).
+- In the CI run of commit "Trim search: period currents through bench.period_currents, ..." the same
+  deck failed again, at ff_hot in mismatch sample 4. From the .nodeset the Newton pass ran out of
+  ngspice's 100 iterations, gmin and source stepping failed, and ngspice's last fallback, a 10 us
+  transient whose end it keeps as the operating point, left the ready delay at 0.46 V with 41 nA still
+  flowing into it: not a DC solution, and the ready check refused it. itl1 = 1000 gives the Newton pass
+  room; that sample's deck then reads 90.8 fF (`signoff sim`). With the offset amplifier's power-up preset
+  (below) the sinks' gates float in this deck and the Newton pass failed at tt; the deck now holds the
+  preset pin low, which diode-connects each sink as ph3 does, and reads 87.9 fF at tt (schematic, pytest).
 
 ## Whole buffer
 
@@ -504,3 +526,19 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   windows for the record. A bench initial condition on the offset amplifier's stored-sink gates, to
   start them near their stored level, did not take: with uic the gate node read 0.7 mV at the first
   time point of a short scratch run, and it was left out.
+- The CI run of commit "Trim search: period currents through bench.period_currents, ..." took 6,514 s
+  by CI's own count and ended SIGNOFF FAIL: ff_hot sample 4's node A deck took ngspice's fallback
+  operating point, and the nesting fault's clock_phases run stopped in the supply ramp at ss_cold (both in
+  the sections above). That sample's search, rerun with only the deck mended, read iin_abs_max_pa 0.171
+  pA and model_error_pa 0.153 pA in 3,293 CPU s (`signoff sim`, four runs queued, three stopped early).
+  signoff queues the twelve trim searches ahead of every other run, eight at once, so CI lasts two
+  search waves and the rest that the second wave leaves to four cores.
+- With the sinks preset, sample 1 of the search with its first hold at period 11 read the same line as
+  with the hold at 15 within 0.005 pA at tt (-3.557, -0.508 and +2.300 pA at codes 0, 16 and 31) and at
+  ss_cold (-3.096, -0.432 and +2.041 pA), chose the same code 18, and its first normal-mode window at tt
+  came four periods earlier (`signoff sim`, with other runs on the cores). buffer_tran with KLU and 11
+  periods reads a drift of 3.0 uV at ff_hot and 0.85 V and 0.26 uV or less elsewhere; clock_phases reads
+  11.45 to 13.78 ns and the nesting fault -12.73 to -14.99 ns at the three corners; startup settles in
+  44.6, 53.6 and 35.4 us with its worst pair at 3.513, 3.154 and 3.875 V, as in the CI run of commit
+  "Pending: the chosen code's hold, ...", and ac_buffer's lowest bandwidth and phase margin are 1.84 MHz
+  and 56.8 deg (`signoff sim`, schematic with the extracted core).
