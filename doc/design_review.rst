@@ -484,8 +484,9 @@ Found by a review of the landed sign-off run and of the plan's revision after th
      - S
      - Waits that end when each window has settled, a faster loop, fixed waits for the line in CI, and
        the CPU seconds of every bench printed after the sign-off (ourazb/cpu.py) and recorded in the
-       README. Not met: the CI run of commit "Pending: the chosen code's hold, ..." took 7,179 s
-       (ci_time in signoff/pending).
+       README. Not met: the CI run of commit "Pending: the chosen code's hold, ..." took 7,179 s, and
+       a fresh-clone run of commit "Notes, review and pending: the sinks' preset, ..." 6,472 s (ci_time
+       in signoff/pending).
      - The CI run named in the README
      - partly
    * - CR1

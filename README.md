@@ -34,65 +34,52 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
 
 ## Results
 
-The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit
-"Pending: the chosen code's hold, ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C). The
-switch core is the extracted layout in every whole-buffer bench; every other block is schematic. That run
-took 7,179 s and ended SIGNOFF FAIL, and three causes of it were mended after it without a second full
-run:
-
-- The retime cell's wider ramp precharge (taken in that commit) stopped buffer_tran at ss_cold and 1.5 V
-  and clock_phases at ss_cold in the supply ramp; it is reverted, and `signoff sim` then gives 0.82 uV of
-  drift (buffer_tran) and a 13.78 ns gap (clock_phases) there. With those two rows failing, the nesting
-  fault could catch nothing.
-- The node A deck found a wrong operating point at ff_hot in sample 2, so that trim search gave no
-  figure. It now starts from the bias reference's own operating point; a `signoff sim` run of that
-  sample read iin_abs_max_pa 0.247 pA and resolution_pa 0.060 pA.
-- The switch core's configuration and `make sim` ran at the lowest priority and timed out; they now run
-  at normal priority.
-
-After that run CI's trim search holds its line codes after fixed waits (line_windows in signoff/pending),
-so the trim figures of the next run will differ from these. A `signoff sim` run of that search on the
-final cells, two runs at once, read iin_abs_max_pa 0.136 and 0.111 pA, model_error_pa 0.028 and
-0.020 pA and resolution_pa 0.050 pA in sample 1 at tt and ss_cold, in 2,594 and 2,666 CPU s. `make test` rewrites the whole table in
-build/signoff/ourazb/spec/table.md. Rows that are missed or not built stand, with their reasons, in
-signoff/pending.
+The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit "Notes,
+review and pending: the sinks' preset, ..." (tt: 3.3 V, 27 C; ss_cold: 3.0 V, 0 C; ff_hot: 3.6 V, 85 C).
+The switch core is the extracted layout in every whole-buffer bench; every other block is schematic.
+That run took 6,472 s, passed its tests and ended SIGNOFF OPEN for the buffer (every failed item stands
+in signoff/pending) and SIGNOFF PASS for the switch core. `make test` rewrites the whole table in
+build/signoff/ourazb/spec/table.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.000001 / 0.00005 / 0.00008 | 0.00025 / 0.00032 / see above | 0.00035 / 0.00037 / 0.00034 | met |
-| buffer_settled (project row, drift between the last two periods) | 10 uV max | 0.11 to 0.12 | 0.80 (0.2 and 0.85 V) | 0.0005 or less | met |
+| function_tt, function (settled OUT minus IN, 0.2 / 0.85 / 1.5 V) | 0.2 mV max | 0.00007 / 0.00002 / 0.00001 | 0.00053 / 0.00049 / 0.00045 | 0.00034 / 0.00133 / 0.00033 | met |
+| buffer_settled (project row, drift between the last two periods) | 10 uV max | 0.09 or less | 0.26 or less | 3.00 (0.85 V), 0.004 or less | met |
 | supply_current | 0.4 mA max | 0.175 | | | met |
-| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.84 to 1.87 | 2.41 to 2.73 | met |
-| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.7 | 63.3 to 63.6 | 57.2 to 58.7 | met |
+| bandwidth (lowest of ph1 and ph2) | 1 MHz min | 2.30 to 2.31 | 1.84 to 1.87 | 2.39 to 2.43 | met |
+| phase_margin (lowest of ph1 and ph2) | 50 deg min | 60.2 to 61.7 | 63.3 to 63.6 | 56.8 to 58.4 | met |
 | integrator_phase_margin | 50 deg min | 102.3 | 103.2 | 103.3 | met |
-| integrator_common_mode (project row) | 10 mV max | 0.45 | 4.00 | 4.50 | met |
-| clock_gaps (project row, smallest phase gap) | 5 ns min | 11.86 | see above | 11.47 | met |
+| integrator_common_mode (project row) | 10 mV max | 0.44 | 4.03 | 4.53 | met |
+| clock_gaps (project row, smallest phase gap) | 5 ns min | 11.84 | 13.78 | 11.45 | met |
 | startup (settling to ready) | 100 us max | 44.6 | 53.6 | 35.4 | met |
 | terminal_voltage | 3.6 V max | 3.51 | 3.15 | 3.88 | missed at ff_hot |
-| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.151, 0.265 | 0.137, 0.226 | 0.166, 0.306 | met |
+| trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.155, 0.262 | 0.136, 0.226 | 0.165, 0.302 | met |
 | untrimmed_in_range | 0 pA min | 2.82 | 2.49 | 3.19 | met |
-| iin_untrimmed (code 16, reported) | none | -0.021 | 0.008 | -0.012 | reported |
-| iin_trimmed (worst of 4 samples) | 1 pA max | 0.137 to 0.195 | 0.110 to 0.192 | 0.164 to 0.272 (3 samples) | met in the samples that ran |
-| sensor_resolution (4 samples) | 0.1 pA max | 0.050 | 0.050 | 0.050 to 0.060 (3 samples) | met in the samples that ran |
+| iin_untrimmed (code 16, reported) | none | -0.021 | 0.009 | -0.014 | reported |
+| iin_trimmed (4 samples) | 1 pA max | 0.053 to 0.186 | 0.115 to 0.193 | 0.166 to 0.275 | met |
+| iin_trimmed_hot (stretch, 4 samples) | 0.4 pA max | | | 0.166 to 0.275 | met |
+| sensor_resolution (4 samples) | 0.1 pA max | 0.050 | 0.050 | 0.050 to 0.060 | met |
 | decision_polarity (project row, 4 cases) | 0 errors | 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
+| nesting_removed_gaps (planted fault on clock_gaps) | caught | | | | caught |
 
 The trim search runs each sample in one paused transient. It holds codes 16, 0 and 31 to draw the
-hold-mode line, reads INP's hold capacitance from the resample charge and INP's slope at codes 0 and 31
-(3.75 to 4.25 pF), runs the SAR against the sensor model with this sample's comparator offset (staircases,
--0.015 to +0.015 mV), the comparator's noise from its .noise at the strobe bias (25 to 32 uV rms, an
-estimate) and node A from the extracted core (90 to 93 fF). It then reads the chosen code in normal mode
-at 0.85 and 1.5 V through 1 kOhm and at 0.2 V through 10 MOhm. Each clocked window is three periods that
-slide a period at a time until they agree within 0.005 pA with a remaining decay below 0.01 pA, and each
-is followed by its own clock-stopped window at the same level and source. In the run above the SAR chose
-codes 14 to 18, the normal-mode current at the chosen code sat within 0.16 pA of the line
-(model_error_pa 0.017 to 0.155 pA), the trimmed currents lay between -0.195 and +0.272 pA, and the null
-correction showed a loop gain of 0.79 to 0.93 a period after the code changes. `make trim-record`
-also reads a window before each line code's holds, holds the chosen code, and reads every level from both
-sources; it has not been run on the current cells.
+hold-mode line, the first from period 11 and each later one two periods after its change, reads INP's
+hold capacitance from the resample charge and INP's slope at codes 0 and 31 (3.75 to 4.25 pF), runs the
+SAR against the sensor model with this sample's comparator offset (staircases, -0.015 to +0.015 mV), the
+comparator's noise from its .noise at the strobe bias (25 to 32 uV rms, an estimate) and node A from the
+extracted core (90 to 93 fF). It then reads the chosen code in normal mode at 0.85 and 1.5 V through
+1 kOhm and at 0.2 V through 10 MOhm. Each clocked window is three periods that slide a period at a time
+until they agree within 0.005 pA with a remaining decay below 0.01 pA, and each is followed by its own
+clock-stopped window at the same level and source. In the run above the SAR chose codes 14 to 18, the
+normal-mode current at the chosen code sat within 0.16 pA of the line (model_error_pa 0.021 to 0.043 pA
+at tt and ss_cold, 0.066 to 0.154 pA at ff_hot), and the null correction showed a loop gain of 0.70 to
+0.93 a period after the code and level changes. `make trim-record` also reads a window before each line
+code's holds, holds the chosen code, and reads every level from both sources; it has not been run on
+the current cells.
 
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
-corner, with steps between 0.137 and 0.306 pA. Each code is still read from one period (sweep_windows in
+corner, with steps between 0.136 and 0.302 pA. Each code is still read from one period (sweep_windows in
 signoff/pending).
 
 The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pair is a
@@ -108,7 +95,7 @@ The other behaviour a user sees:
 - Load on IN. IN carries the sample-and-hold's input and, through a swap gate, the comparator's
   preamplifier (about 0.18 pF), and the clock-related current above. A comparator strobe kicks IN by
   0.12 to 0.27 mV through 10 MOhm (comparator_tran block bench, schematic).
-- Input steps. With the 1.6 pF integrator the loop gains 0.79 to 0.93 a period in the whole buffer, so
+- Input steps. With the 1.6 pF integrator the loop gains 0.70 to 0.93 a period in the whole buffer, so
   an offset change is nulled in two to four periods. buffer_step has not been run with it; with the
   4.5 pF integrator the output error was back within 50 uV 250 us after a 0.2 to 1.5 V step at tt.
 - Trim level. The trim is made at 0.85 V. Its tolerance and the current at the ends of a range after
@@ -132,21 +119,21 @@ marked wall took the time from their start to their log's last write, one core e
 
 | Bench | Runs | Seconds in all | Longest run | Kind |
 |---|---|---|---|---|
-| trim_search | 12 | 33,580 | 3,365 | cpu (ff_hot sample 2 failed after 118 s) |
-| trim_sweep | 3 | 6,338 | 2,197 | cpu |
-| buffer_tran | 9 | 2,630 | 364 | wall |
-| startup | 3 | 2,393 | 854 | cpu |
-| decision_polarity | 4 | 2,201 | 588 | cpu |
-| ac_buffer | 9 | 2,061 | 243 | cpu |
-| clock_phases | 3 | 463 | 233 | wall |
-| integrator_cm | 3 | 432 | 159 | wall |
+| trim_search | 12 | 33,238 | 3,038 | cpu |
+| trim_sweep | 3 | 5,589 | 1,945 | cpu |
+| startup | 3 | 2,412 | 829 | cpu |
+| ac_buffer | 9 | 2,132 | 251 | cpu |
+| decision_polarity | 4 | 2,059 | 528 | cpu |
+| buffer_tran | 9 | 1,798 | 254 | wall |
+| clock_phases | 3 | 438 | 179 | wall |
+| integrator_cm | 3 | 363 | 125 | wall |
 | ac_integrator | 3 | 3 | 1 | wall |
 
-The run took 7,179 s on 8 cores, against the 60-minute budget and CI's limit of 7,200 s (ci_time in
-signoff/pending). Its twelve trim searches ran in two waves of about 50 minutes, and the trim sweeps and
-the shorter benches took the cores that the second wave left and another 13 minutes after it. Since
-then CI holds the line codes after fixed waits (about 400 CPU s a search less), startup runs its two
-ramps side by side, and the comparator staircase spans +-0.5 mV.
+The run took 6,472 s on 8 cores (the buffer's spec check 6,189 s, its planted faults 215 s), against
+the 60-minute budget and CI's limit of 7,200 s (ci_time in signoff/pending). signoff queues the twelve
+trim searches first, so they ran in two waves: tt and ss_cold in 51 to 53 minutes (2,878 to 3,038 CPU s
+each), then ff_hot in 37 to 43 minutes (2,291 to 2,457 CPU s) beside the trim sweeps and the shorter
+benches, which ended 8 minutes after the last search.
 
 ## Commands
 

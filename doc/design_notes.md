@@ -542,3 +542,9 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   44.6, 53.6 and 35.4 us with its worst pair at 3.513, 3.154 and 3.875 V, as in the CI run of commit
   "Pending: the chosen code's hold, ...", and ac_buffer's lowest bandwidth and phase margin are 1.84 MHz
   and 56.8 deg (`signoff sim`, schematic with the extracted core).
+- A fresh-clone run of .ci/run at commit "Notes, review and pending: the sinks' preset, ..." took 6,472
+  s and ended SIGNOFF OPEN (switch core SIGNOFF PASS), with both planted faults caught. The tt and
+  ss_cold searches took 2,878 to 3,038 CPU s with eight at once, the ff_hot ones 2,291 to 2,457 CPU s with
+  four searches and the shorter benches beside them. model_error_pa read 0.021 to 0.043 pA at tt and
+  ss_cold and 0.066 to 0.154 pA at ff_hot (0.017 to 0.155 pA over all corners in the CI run of commit
+  "Pending: the chosen code's hold, ...", before the preset).
