@@ -7,8 +7,7 @@ ourazb whole buffer, auto-zero running, settled output error and supply current
 * A settled error of microvolts needs no charge budget, so this run takes looser tolerances than the
 * input-current benches, and 1 TOhm from every node to ground against time-step stalls. With ngspice's
 * default solver these tolerances stopped the supply ramp at ss_cold with "timestep too small" at node
-* in after small changes to the cells; KLU passes those runs, in about a third of the time that the
-* sign-off's tolerances take.
+* in after small changes to the cells; KLU passes those runs, faster than the sign-off's tolerances do.
 .option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12 klu
 
 * SUPPLIES
