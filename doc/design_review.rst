@@ -468,7 +468,7 @@ Found by a review of the landed sign-off run and of the plan's revision after th
        periods after its change, because the windows did not fit CI's time; in the CI run of commit
        "Pending: the chosen code's hold, ..." (windows before every line code) model_error_pa was 0.017
        to 0.155 pA.
-     - trim_search at every corner (CI, fixed waits); `make trim-record` (not run on the current cells)
+     - trim_search at every corner (CI, fixed waits); `make trim-record` (on the current cells run only up to the chosen code's hold)
      - partly
    * - SR12
      - Two samples gave no figure: a window that had not settled after a fixed wait ended the run, and

@@ -75,8 +75,8 @@ clock-stopped window at the same level and source. In the run above the SAR chos
 normal-mode current at the chosen code sat within 0.16 pA of the line (model_error_pa 0.021 to 0.043 pA
 at tt and ss_cold, 0.066 to 0.154 pA at ff_hot), and the null correction showed a loop gain of 0.70 to
 0.93 a period after the code and level changes. `make trim-record` also reads a window before each line
-code's holds, holds the chosen code, and reads every level from both sources; it has not been run on
-the current cells.
+code's holds, holds the chosen code, and reads every level from both sources; on the current cells it
+was run only up to the chosen code's hold (doc/design_notes.md).
 
 The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic over all 32 codes at every
 corner, with steps between 0.136 and 0.302 pA. Each code is still read from one period (sweep_windows in

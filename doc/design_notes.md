@@ -548,3 +548,12 @@ gates switch, with a median step of 17 ps. About a quarter of the attempted time
   four searches and the shorter benches beside them. model_error_pa read 0.021 to 0.043 pA at tt and
   ss_cold and 0.066 to 0.154 pA at ff_hot (0.017 to 0.155 pA over all corners in the CI run of commit
   "Pending: the chosen code's hold, ...", before the preset).
+- `make trim-record` was started on the current cells at tt, ss_cold and ff_hot (nominal samples, three
+  runs at once, `signoff sim`) and stopped unfinished at the end of the working session, about period
+  77, before its normal-mode windows at the three levels: no trimmed current, line_error_pa or
+  hold_to_normal_pa came from it. What it printed before the stop: with the sinks preset each line
+  code's normal-mode window was in steady state one to three periods after its first possible period
+  (first windows at periods 10 to 11 at code 16, 19 to 22 at code 0, 29 to 32 at code 31), with loop
+  gains of 0.84 to 0.94; the hold-mode line read -3.088, -0.050 and +2.775 pA at codes 0, 16 and 31 at
+  tt, -2.683, -0.023 and +2.453 pA at ss_cold and -3.417, +0.055 and +3.213 pA at ff_hot; the SAR chose
+  codes 16, 16 and 15, and the chosen code held read -0.028, -0.003 and -0.251 pA.
