@@ -518,3 +518,10 @@ Found by a review of the landed sign-off run and of the plan's revision after th
        -14.99 ns in about a third of the time the sign-off's tolerances took (143 s against 400 s).
      - clock_phases and nesting_removed_gaps (CI)
      - yes
+   * - CR4
+     - The README gave terminal_voltage with no scope; startup reads only the switch core and
+       sample-and-hold, and the clock generator's delay inverters pass 3.6 V drain to source.
+     - m
+     - The README names the row's scope and the inverters.
+     - A scratch whole-buffer transient
+     - no

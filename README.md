@@ -32,6 +32,9 @@ The topology follows "An Auto-Zero Stabilized Voltage Buffer with a Trimmed Inpu
   rtl/trim_sar.sv (vlogic) drives trim, hold, strobe and swap from decision
 ```
 
+trim_sar runs on the buffer's own clk, since its windows count clk periods and the retime cell must see
+each strobe.
+
 ## Results
 
 The table comes from one run of `bash .ci/run` in a fresh clone with an empty HOME at commit "Notes,
@@ -52,7 +55,7 @@ build/signoff/ourazb/spec/table.md.
 | integrator_common_mode (project row) | 10 mV max | 0.44 | 4.03 | 4.53 | met |
 | clock_gaps (project row, smallest phase gap) | 5 ns min | 11.84 | 13.78 | 11.45 | met |
 | startup (settling to ready) | 100 us max | 44.6 | 53.6 | 35.4 | met |
-| terminal_voltage | 3.6 V max | 3.51 | 3.15 | 3.88 | missed at ff_hot |
+| terminal_voltage (switch core and sample-and-hold devices) | 3.6 V max | 3.51 | 3.15 | 3.88 | missed at ff_hot |
 | trim_step_min, trim_step_max | 0.1 to 0.4 pA | 0.155, 0.262 | 0.136, 0.226 | 0.165, 0.302 | met |
 | untrimmed_in_range | 0 pA min | 2.82 | 2.49 | 3.19 | met |
 | iin_untrimmed (code 16, reported) | none | -0.021 | 0.009 | -0.014 | reported |
@@ -82,8 +85,11 @@ The trim sweep (trim_sweep, 0.85 V, normal mode, 1 kOhm source) is monotonic ove
 corner, with steps between 0.136 and 0.302 pA. Each code is still read from one period (sweep_windows in
 signoff/pending).
 
-The terminal check runs through power-up and clocked operation at codes 0 and 31. Its worst pair is a
-dummy gate against its driver's reset node at the first phase (ff_hot, 3.875 V).
+The terminal check runs through power-up and clocked operation at codes 0 and 31. It reads the devices
+of the switch core and the sample-and-hold (the boosted switches, their drivers and the DAC) and no other
+cell. Its worst pair is a dummy gate against its driver's reset node at the first phase (ff_hot,
+3.875 V). The clock generator's delay inverters, which it does not read, swing their outputs above vdd
+at each clk rise, so their drain-to-source voltage passes 3.6 V at tt and at ff_hot.
 
 The other behaviour a user sees:
 
