@@ -88,8 +88,9 @@ signoff/pending).
 The terminal check runs through power-up and clocked operation at codes 0 and 31. It reads the devices
 of the switch core and the sample-and-hold (the boosted switches, their drivers and the DAC) and no other
 cell. Its worst pair is a dummy gate against its driver's reset node at the first phase (ff_hot,
-3.875 V). The clock generator's delay inverters, which it does not read, swing their outputs above vdd
-at each clk rise, so their drain-to-source voltage passes 3.6 V at tt and at ff_hot.
+3.875 V). In a whole-buffer transient outside the sign-off (clock generator from its schematic) the clock
+generator's delay inverters swing their outputs above vdd at each clk rise, so their drain-to-source
+voltage passes 3.6 V at tt and at ff_hot.
 
 The other behaviour a user sees:
 
