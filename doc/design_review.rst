@@ -519,9 +519,9 @@ Found by a review of the landed sign-off run and of the plan's revision after th
      - clock_phases and nesting_removed_gaps (CI)
      - yes
    * - CR4
-     - The README gave terminal_voltage with no scope; startup reads only the switch core and
-       sample-and-hold, and the clock generator's delay inverters pass 3.6 V drain to source.
+     - The README gave terminal_voltage no scope; startup reads only the switch core and
+       sample-and-hold, and the clock generator's delay inverters pass 3.6 V.
      - m
-     - The README names the row's scope and the inverters.
+     - The README names the scope and the inverters.
      - A scratch whole-buffer transient
      - no
